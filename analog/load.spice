@@ -1,5 +1,6 @@
 * Output loads
+
 .subckt load vdd outp outn vss
-xrp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=12
-xrn vdd outn vss sky130_fd_pr__res_high_po_1p41 l=12
+xloadp vdd outp vss sky130_fd_pr__res_high_po_2p85 l=16.07 $ 1972 Ohm at tt and 25 C, centres the trim span on 800 mV
+xloadn vdd outn vss sky130_fd_pr__res_high_po_2p85 l=16.07 $ matched to xloadp
 .ends load

@@ -1,0 +1,32 @@
+# FIR-DAC macro
+
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUNS := build/signoff
+
+.PHONY: sim test unit signoff plots clean
+
+# Run the whole macro at typical
+sim:
+	$(SIGNOFF) sim signoff/firdac.toml step --corner tt
+	$(SIGNOFF) sim signoff/firdac.toml codes --corner tt
+
+# Run the tests of the project's own code, then every configuration
+test: unit signoff
+
+unit:
+	tclsh tests/trim_test.tcl
+	tclsh tests/measure_test.tcl
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+# Draw the datasheet's curves from a typical run
+plots: sim
+	tclsh doc/plots/plot.tcl $(RUNS)/firdac.sim.step/spec/step/tt $(RUNS)/firdac.sim.codes/spec/codes/tt doc/plots
+
+clean:
+	rm -rf build

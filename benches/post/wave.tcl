@@ -1,0 +1,173 @@
+# Waveform arithmetic for bench figures
+
+namespace eval wave {}
+
+# Read an ngspice wrdata file of time and value pairs
+proc wave::read {path {columns 1}} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read the waveform file '$path'"
+    }
+    set text [::read $channel]
+    close $channel
+
+    set times {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set samples($column) {}
+    }
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2 * $columns} {
+            error "$path line $number has [llength $fields] fields, expected [expr {2 * $columns}]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
+                error "$path line $number has a field that is not a number: '$field'"
+            }
+        }
+        set time [lindex $fields 0]
+        foreach {other value} $fields {
+            if {$other != $time} {
+                error "$path line $number holds two different times"
+            }
+        }
+        if {[llength $times] > 0 && $time <= [lindex $times end]} {
+            error "$path line $number goes back in time"
+        }
+        lappend times $time
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend samples($column) [lindex $fields [expr {2 * $column + 1}]]
+        }
+    }
+    if {[llength $times] < 2} {
+        error "$path holds fewer than two samples"
+    }
+    set values {}
+    for {set column 0} {$column < $columns} {incr column} {
+        lappend values $samples($column)
+    }
+    return [dict create path $path time $times values $values]
+}
+
+# Read name and value lines written by a deck
+proc wave::params {path names} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read the timing file '$path'"
+    }
+    set text [::read $channel]
+    close $channel
+
+    set params [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+            error "$path has a garbled line: '$line'"
+        }
+        dict set params {*}$fields
+    }
+    foreach name $names {
+        if {![dict exists $params $name]} {
+            error "$path gives no $name"
+        }
+    }
+    return $params
+}
+
+# Find the sample interval that holds a time
+proc wave::index {wave time} {
+    set times [dict get $wave time]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error [format "time %.4g s lies outside %s" $time [dict get $wave path]]
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Interpolate a column at one time
+proc wave::at {wave column time} {
+    set times [dict get $wave time]
+    set values [lindex [dict get $wave values] $column]
+    set i [index $wave $time]
+    set t0 [lindex $times $i]
+    set t1 [lindex $times [expr {$i + 1}]]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values [expr {$i + 1}]]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Integrate value times cos and sin of a frequency (0 gives the plain integral)
+proc wave::integrate {wave column start stop frequency} {
+    if {$stop <= $start} {
+        error "an empty window from $start to $stop"
+    }
+    set times [dict get $wave time]
+    set values [lindex [dict get $wave values] $column]
+
+    # Collect the window's points with interpolated ends
+    set points [list [list $start [at $wave $column $start]]]
+    set first [expr {[index $wave $start] + 1}]
+    for {set i $first} {$i < [llength $times] && [lindex $times $i] < $stop} {incr i} {
+        lappend points [list [lindex $times $i] [lindex $values $i]]
+    }
+    lappend points [list $stop [at $wave $column $stop]]
+
+    # Sum trapezoids
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set real 0.0
+    set imaginary 0.0
+    foreach {previous} [lrange $points 0 end-1] {next} [lrange $points 1 end] {
+        lassign $previous ta va
+        lassign $next tb vb
+        set half [expr {($tb - $ta) / 2.0}]
+        set real [expr {$real + $half * ($va * cos($omega * $ta) + $vb * cos($omega * $tb))}]
+        set imaginary [expr {$imaginary - $half * ($va * sin($omega * $ta) + $vb * sin($omega * $tb))}]
+    }
+    return [list $real $imaginary]
+}
+
+# Average a column over a window
+proc wave::mean {wave column start stop} {
+    lassign [integrate $wave $column $start $stop 0] area
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Peak amplitude of one frequency over a window of whole periods
+proc wave::tone {wave column start stop frequency} {
+    lassign [integrate $wave $column $start $stop $frequency] real imaginary
+    return [expr {2.0 * hypot($real, $imaginary) / ($stop - $start)}]
+}
+
+# Run a figure script's main procedure on its run folder, when it is the script run
+proc wave::run {name command} {
+    if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} {
+        return
+    }
+    if {[llength $::argv] > 0} {
+        set folder [lindex $::argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        puts stderr "$name: no run folder given"
+        exit 1
+    }
+    if {[catch {$command $folder} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,151 @@
+dac_core and load, static gates, headroom and trim switch
+
+* supplies and reference
+vsupply vdd 0 {vdd}
+vground vss 0 0
+iref vdd iref 25u
+
+* all ones
+vones ones 0 {vdd}
+vzeros zeros 0 0
+rtap1 ones tap1 200
+rtap2 ones tap2 200
+rtap3 ones tap3 200
+rtap4 ones tap4 200
+rtap5 ones tap5 200
+rtap6 ones tap6 200
+rtap7 ones tap7 200
+rtap8 ones tap8 200
+rtap9 ones tap9 200
+rtap10 ones tap10 200
+rtap11 ones tap11 200
+rtap12 ones tap12 200
+rtap13 ones tap13 200
+rtap14 ones tap14 200
+rtap15 ones tap15 200
+rtap16 ones tap16 200
+rtap17 ones tap17 200
+rtap18 ones tap18 200
+rtap19 ones tap19 200
+rtap20 ones tap20 200
+rtapb1 zeros tapb1 200
+rtapb2 zeros tapb2 200
+rtapb3 zeros tapb3 200
+rtapb4 zeros tapb4 200
+rtapb5 zeros tapb5 200
+rtapb6 zeros tapb6 200
+rtapb7 zeros tapb7 200
+rtapb8 zeros tapb8 200
+rtapb9 zeros tapb9 200
+rtapb10 zeros tapb10 200
+rtapb11 zeros tapb11 200
+rtapb12 zeros tapb12 200
+rtapb13 zeros tapb13 200
+rtapb14 zeros tapb14 200
+rtapb15 zeros tapb15 200
+rtapb16 zeros tapb16 200
+rtapb17 zeros tapb17 200
+rtapb18 zeros tapb18 200
+rtapb19 zeros tapb19 200
+rtapb20 zeros tapb20 200
+
+* code 64
+vbit0 bit0 0 0
+rtrim0 bit0 trim0 200
+vbit1 bit1 0 0
+rtrim1 bit1 trim1 200
+vbit2 bit2 0 0
+rtrim2 bit2 trim2 200
+vbit3 bit3 0 0
+rtrim3 bit3 trim3 200
+vbit4 bit4 0 0
+rtrim4 bit4 trim4 200
+vbit5 bit5 0 0
+rtrim5 bit5 trim5 200
+vbit6 bit6 0 {vdd}
+rtrim6 bit6 trim6 200
+
+* core, loads and the next stage
+xdut tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20
++ tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 tapb17 tapb18 tapb19 tapb20
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ iref outp outn vdd vss dac_core
+xload vdd outp outn vss load
+cnextp outp vss 2p
+cnextn outn vss 2p
+
+* test current into the MSB unit's gate
+itest vss xdut.gate6 0
+
+* saved nodes
+.save v(iref) v(outp) v(outn) v(xdut.gate6) i(vsupply)
+.save v(xdut.drain1) v(xdut.drain2) v(xdut.drain3) v(xdut.drain4) v(xdut.drain5) v(xdut.drain6) v(xdut.drain7) v(xdut.drain8) v(xdut.drain9) v(xdut.drain10) v(xdut.drain11) v(xdut.drain12) v(xdut.drain13) v(xdut.drain14) v(xdut.drain15) v(xdut.drain16) v(xdut.drain17) v(xdut.drain18) v(xdut.drain19) v(xdut.drain20)
+
+.control
+set num_threads=1
+
+* operating point at code 64
+op
+strcmp failed $curplot const
+if $failed eq 0
+  echo error: operating point failed
+  quit 1
+end
+
+* check that the gate line settled
+let current = 0
+let current = -i(vsupply)
+let expected = 25u * (1 + 2550 / (251 + 64))
+let gate = 0
+let gate = v(iref)
+let swing = 0
+let swing = v(outp) - v(outn)
+echo gate line at $&gate V
+echo swing of $&swing V
+echo supply current of $&current A
+if abs(current / expected - 1) > 0.05 or gate < 0.4 or gate > 1.3 or swing < 0.3 or swing > 0.5
+  echo error: operating point did not hold
+  quit 1
+end
+
+* lowest tail drain and on-side switch Vds
+let drains = vector(20)
+let switches = vector(20)
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let drains[$k - 1] = v(xdut.drain$k)
+  let switches[$k - 1] = v(outn) - v(xdut.drain$k)
+end
+let tail_vds_v = vecmin(drains)
+let switch_vds_v = vecmin(switches)
+if tail_vds_v <= 0
+  echo error: tail drains not read
+  quit 1
+end
+let offset = v(xdut.gate6) - v(iref)
+
+* MSB gate switch from 1 uA of test current
+set quiet = $curplot
+alter itest dc = 1u
+op
+strcmp failed $curplot $quiet
+if $failed eq 0
+  echo error: perturbed operating point failed
+  quit 1
+end
+set perturbed = $curplot
+setplot $quiet
+let switch_ohm = 0
+let switch_ohm = ({$perturbed}.v(xdut.gate6) - {$perturbed}.v(iref) - offset) / 1u
+if switch_ohm <= 0 or switch_ohm > 1e6
+  echo error: switch resistance out of range
+  quit 1
+end
+
+* figures
+print switch_ohm
+print tail_vds_v
+print switch_vds_v
+quit 0
+.endc
+
+.end

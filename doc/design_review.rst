@@ -1,0 +1,69 @@
+Design review
+=============
+
+The architecture was reviewed before design work started, against the specification and the kit's model files, by reading and hand calculation. Each finding below was shown with a failing case, and the plan was changed for each. A second reading of the plan later added S1. The last column names the bench or test that now covers the finding; a row that names a bench not yet built is also listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Tails drawn as 2.1 um fingers against 0.42 um reference units. The kit trims every finger edge by a corner-dependent amount and shifts the threshold with width, and the two widths fall in different model bins. The mirror ratio moves by about +11% at ss and -9% at ff, which puts the trim code outside 0 to 127 at the corners and breaks the model's trim law.
+     - serious
+     - Every mirror device is one identical unit of three 0.42/20 um fingers in series. A tap of coefficient c holds 5c units.
+     - ``trim`` and ``trim_sweep`` at every corner
+   * - R2
+     - Reference noise reaches the output with a power gain of 64, and the kit's flicker current falls as 1/L squared. With 20 um units the noise is about 10 uV and the dynamic range 88.9 dB at tt.
+     - serious
+     - Units of L = 60 um (three fingers in series), about 4.8 uV and 95 dB at tt.
+     - ``noise`` at every corner
+   * - R3
+     - A flat extraction of the drawn core gives about 9000 devices, and a whole-macro transient on it cannot finish in CI.
+     - serious
+     - The core is signed off on a C-only extraction with each tap's units merged into one stack. Circuit faults aim at the DC benches.
+     - CI time of the layout milestone (pending, the core is not drawn yet)
+   * - R4
+     - A taps bench with all ones measures the sum of the tails, so the smallest coefficient's mismatch is hidden.
+     - serious
+     - Tap 1 is set alone and its current is read by a 0 V source between the core's outn pin and its load.
+     - ``taps`` (coefficient_sigma)
+   * - R5
+     - With 28 clocks per code and duty changes on frame boundaries, the last taps still hold the old code in the averaged frame, a line error of 0.343% of full scale.
+     - serious
+     - Each code runs 32 clocks (four frames) and the last frame is averaged.
+     - ``codes`` and the figure script's tests
+   * - R6
+     - The reference gate line holds about 600 pF and settles in about 50 us, so a deck that ramps the supply reads tails below their current.
+     - moderate
+     - Every transient starts from the DC operating point and stops with an error when the reference gate at the start or end of the run differs from it by more than 1 mV.
+     - ``step``, ``codes``, ``residue``
+   * - R7
+     - A trim formula fixed at code 64 returns code 120 for readings taken at code 0 on a part that needs code 44.
+     - moderate
+     - The procedure uses the code line of the readings file and fails when it is missing or repeated.
+     - trim procedure tests ``read_at_code0`` and ``read_at_code127``
+   * - R8
+     - With 252 base units the range is 20.13%, and the Vds of the reference and the tails takes 0.05 to 0.1 points from it.
+     - moderate
+     - 251 base units (20.19%, step 0.398%), the step normalised to the smaller swing.
+     - ``trim_sweep`` (trim_range, trim_step)
+   * - R9
+     - A 10 kOhm gate switch on the MSB trim unit adds 1.2 to 1.4 uV of noise.
+     - moderate
+     - Gate switches under 1 kOhm at ss_cold.
+     - ``trim_switch`` (project row trim_gate_switch) and ``noise``
+   * - R10
+     - If ph1b lags ph1 by an inverter that drives 20 gates, the real conduction gap of the transmission gates is near zero while ph1 and ph2 alone show 0.5 ns.
+     - moderate
+     - The gap is measured between the conduction windows of both device polarities.
+     - ``clock_gen`` (project row clock_gap) at every corner
+   * - S1
+     - The trim span is off centre. A typical part with exactly 2 kOhm loads needs 318.75 units (code 67.75), so the span of 251 to 378 units reaches -21.3% and +18.6% about it. A part whose swing is 20% high needs code 131.5 and cannot be trimmed, while trim_range still reads 20.19% because it is taken about the span's own middle.
+     - serious
+     - The loads are drawn about 1.4% under 2 kOhm so that a typical part needs about 314 units and the span reaches 20% both ways about 800 mV.
+     - ``trim_sweep`` (project rows trim_reach_low and trim_reach_high at tt) and trim procedure tests ``part_high_20pct`` and ``part_low_20pct``
