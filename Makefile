@@ -17,6 +17,7 @@ test: unit signoff
 unit:
 	tclsh tests/trim_test.tcl
 	tclsh tests/measure_test.tcl
+	tclsh tests/dc_figures_test.tcl
 
 signoff:
 	@for config in $(CONFIGS); do \

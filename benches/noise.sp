@@ -124,11 +124,9 @@ if load_noise < 0.1u
   quit 1
 end
 
-* figures against the fixed 400 mV peak
-let noise_uv = vn * 1e6
-let dr_db = 20 * log10(0.4 / sqrt(2) / vn)
-print noise_uv
-print dr_db
+* hand the noise to the figure script
+echo "total $&vn" > noise_totals.txt
+echo "loads $&load_noise" >> noise_totals.txt
 quit 0
 .endc
 

@@ -1,13 +1,15 @@
 # Trim bench
 
-# Stop the bench with a message
-proc fail {message} {
-    puts stderr "trim bench: $message"
-    exit 1
+source [file join [file dirname [info script]] post wave.tcl]
+
+namespace eval trim_bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable target 0.8
+    variable read_code 64
 }
 
 # Write a deck of the core and loads at one supply and code, read at each listed temperature
-proc write_deck {path title supply code temperatures} {
+proc trim_bench::write_deck {path title supply code temperatures} {
     global env
     set lines [list "dac_core and load, static gates, $title" ""]
     lappend lines ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ""
@@ -60,86 +62,125 @@ proc write_deck {path title supply code temperatures} {
     close $channel
 }
 
-# Run one deck and return its swings by temperature as {ones zeros}
-proc simulate {deck} {
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck >& $log}]} {
-        fail "the simulation of $deck failed, see $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+# Collect a deck's printed readings as {ones zeros} by temperature
+proc trim_bench::readings {text deck} {
     set readings [dict create]
-    foreach {match temperature pattern value} [regexp -all -inline -line \
-            {^reading (\S+) (ones|zeros) ?(.*)$} $text] {
-        if {![string is double -strict $value]} {
-            fail "$deck printed an unreadable reading: '$match'"
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne "reading"} {
+            continue
         }
-        dict set readings [expr {double($temperature)}] $pattern $value
+        lassign [lrange $fields 1 end] temperature pattern value
+        if {[llength $fields] != 4 || ![wave::finite $temperature] || $pattern ni {ones zeros}
+                || ![wave::finite $value]} {
+            error "$deck printed an unreadable reading: '$line'"
+        }
+        set temperature [expr {double($temperature)}]
+        if {[dict exists $readings $temperature $pattern]} {
+            error "$deck printed the $pattern reading at $temperature C twice"
+        }
+        dict set readings $temperature $pattern $value
     }
+
     set swings [dict create]
     dict for {temperature pair} $readings {
         if {![dict exists $pair ones] || ![dict exists $pair zeros]} {
-            fail "$deck printed only part of the readings at $temperature C"
+            error "$deck printed only part of the readings at $temperature C"
         }
         dict set swings $temperature [list [dict get $pair ones] [dict get $pair zeros]]
     }
     return $swings
 }
 
-# Check the environment
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists env($name)]} {
-        fail "$name is not set"
+# Pick the readings at one temperature
+proc trim_bench::readings_at {swings temperature deck} {
+    set key [expr {double($temperature)}]
+    if {![dict exists $swings $key]} {
+        error "$deck printed no swing at $key C"
+    }
+    return [dict get $swings $key]
+}
+
+# Swing, ones minus zeros, at one temperature
+proc trim_bench::swing {swings temperature deck} {
+    lassign [readings_at $swings $temperature $deck] ones zeros
+    set swing [expr {$ones - $zeros}]
+    if {$swing <= 0} {
+        error [format "%s swings %.4f V at %s C, not positive" $deck $swing $temperature]
+    }
+    return $swing
+}
+
+# Trimmed error, untrimmed error and drift, in percent
+proc trim_bench::figures {swing room untrimmed} {
+    variable target
+    return [dict create \
+        error_pct [expr {100.0 * ($swing / $target - 1)}] \
+        untrimmed_error_pct [expr {100.0 * ($untrimmed / $target - 1)}] \
+        drift_pct [expr {100.0 * ($swing / $room - 1)}]]
+}
+
+# Run one deck and return its readings by temperature
+proc trim_bench::simulate {deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck >& $log}]} {
+        error "the simulation of $deck failed, see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    return [readings $text $deck]
+}
+
+# Read, trim and measure the part in a run folder
+proc trim_bench::main {folder} {
+    global env
+    variable root
+    variable read_code
+
+    # Check the environment
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set supply $env(SIGNOFF_VDD)
+    set temperature [expr {double($env(SIGNOFF_TEMP))}]
+    cd $folder
+
+    # Take the tester readings at code 64, 1.8 V and 25 C
+    puts "reading the part at code $read_code, 1.8 V and 25 C"
+    write_deck readings.sp "tester readings" 1.8 $read_code {25}
+    set readings [simulate readings.sp]
+    lassign [readings_at $readings 25 readings.sp] ones zeros
+    set channel [open readings.txt w]
+    puts $channel "code $read_code"
+    puts $channel [format "ones %.4f" $ones]
+    puts $channel [format "zeros %.4f" $zeros]
+    close $channel
+
+    # Run the production trim procedure
+    if {[catch {exec tclsh [file join $root trim trim.tcl] readings.txt} result]} {
+        error "the trim procedure failed: $result"
+    }
+    set code [string trim $result]
+    if {![string is integer -strict $code]} {
+        error "the trim procedure printed '$code', not a code"
+    }
+    puts "trim code $code"
+
+    # Measure the trimmed swing at the run's supply, at its temperature and at 25 C
+    puts "measuring code $code at $supply V, $temperature C and 25 C"
+    write_deck trimmed.sp "trimmed swing" $supply $code [lsort -unique -real [list $temperature 25.0]]
+    set trimmed [simulate trimmed.sp]
+
+    # Report the figures against 800 mV
+    set swing [swing $trimmed $temperature trimmed.sp]
+    set room [swing $trimmed 25 trimmed.sp]
+    set untrimmed [swing $readings 25 readings.sp]
+    dict for {name value} [figures $swing $room $untrimmed] {
+        puts [format "%s = %.4f" $name $value]
     }
 }
-set root [pwd]
-set supply $env(SIGNOFF_VDD)
-set temperature [expr {double($env(SIGNOFF_TEMP))}]
-cd $env(SIGNOFF_DIR)
 
-# Take the tester readings at code 64, 1.8 V and 25 C
-set read_code 64
-puts "reading the part at code $read_code, 1.8 V and 25 C"
-write_deck readings.sp "tester readings" 1.8 $read_code {25}
-set readings [simulate readings.sp]
-if {![dict exists $readings 25.0]} {
-    fail "readings.sp printed no swing"
-}
-lassign [dict get $readings 25.0] ones zeros
-set channel [open readings.txt w]
-puts $channel "code $read_code"
-puts $channel [format "ones %.4f" $ones]
-puts $channel [format "zeros %.4f" $zeros]
-close $channel
-
-# Run the production trim procedure
-if {[catch {exec tclsh [file join $root trim trim.tcl] readings.txt} result]} {
-    fail "the trim procedure failed: $result"
-}
-set code [string trim $result]
-if {![string is integer -strict $code]} {
-    fail "the trim procedure printed '$code', not a code"
-}
-puts "trim code $code"
-
-# Measure the trimmed swing at the run's supply, at its temperature and at 25 C
-puts "measuring code $code at $supply V, $temperature C and 25 C"
-write_deck trimmed.sp "trimmed swing" $supply $code [lsort -unique -real [list $temperature 25.0]]
-set trimmed [simulate trimmed.sp]
-foreach key [list $temperature 25.0] {
-    if {![dict exists $trimmed $key]} {
-        fail "trimmed.sp printed no swing at $key C"
-    }
-}
-
-# Report the figures against 800 mV
-lassign [dict get $trimmed $temperature] ones zeros
-set swing [expr {$ones - $zeros}]
-lassign [dict get $trimmed 25.0] ones zeros
-set swing_room [expr {$ones - $zeros}]
-lassign [dict get $readings 25.0] ones zeros
-set swing_untrimmed [expr {$ones - $zeros}]
-puts [format "error_pct = %.4f" [expr {($swing / 0.8 - 1) * 100}]]
-puts [format "untrimmed_error_pct = %.4f" [expr {($swing_untrimmed / 0.8 - 1) * 100}]]
-puts [format "drift_pct = %.4f" [expr {($swing / $swing_room - 1) * 100}]]
+wave::run "trim bench" trim_bench::main

@@ -153,36 +153,22 @@ while polarity < 2
   let polarity = polarity + 1
 end
 
-* swing and adjacent steps
+* check the swings
 let swing = ones - zeros
 if vecmin(swing) < 0.4 or vecmax(swing) > 1.4
   echo error: swing out of range
   quit 1
 end
-let steps = vector(127)
-let code = 0
-while code < 127
-  let smaller = swing[code]
-  if swing[code + 1] < smaller
-    let smaller = swing[code + 1]
-  end
-  let steps[code] = abs(swing[code] - swing[code + 1]) / smaller * 100
-  let code = code + 1
-end
 
-* figures
-let swing_code0_v = swing[0]
-let swing_code64_v = swing[64]
-let swing_code127_v = swing[127]
-let range_pct = (swing[0] - swing[127]) / (swing[0] + swing[127]) * 100
-let step_pct = vecmax(steps)
-let reach_low_pct = (0.8 / swing[0] - 1) * 100
-let reach_high_pct = (0.8 / swing[127] - 1) * 100
-print swing_code0_v swing_code64_v swing_code127_v
-print range_pct
-print step_pct
-print reach_low_pct
-print reach_high_pct
+* hand the readings to the figure script
+* Write them with wrdata against a code scale in a plot of their own, because echo keeps only
+* six digits, too few for the 0.4% step between adjacent codes.
+setplot new
+let codes = vector(128)
+let all_ones = const.ones
+let all_zeros = const.zeros
+set wr_singlescale
+wrdata trim_sweep_swings.txt all_ones all_zeros
 quit 0
 .endc
 

@@ -108,24 +108,22 @@ if abs(current / expected - 1) > 0.05 or gate < 0.4 or gate > 1.3 or swing < 0.3
   quit 1
 end
 
-* lowest tail drain and on-side switch Vds
+* read the tail drains
 let drains = vector(20)
-let switches = vector(20)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   let drains[$k - 1] = v(xdut.drain$k)
-  let switches[$k - 1] = v(outn) - v(xdut.drain$k)
 end
-let tail_vds_v = vecmin(drains)
-let switch_vds_v = vecmin(switches)
-if tail_vds_v <= 0
+if vecmin(drains) <= 0
   echo error: tail drains not read
   quit 1
 end
+let output = v(outn)
 let offset = v(xdut.gate6) - v(iref)
 
 * MSB gate switch from 1 uA of test current
+let test_current = 1u
 set quiet = $curplot
-alter itest dc = 1u
+alter itest dc = $&test_current
 op
 strcmp failed $curplot $quiet
 if $failed eq 0
@@ -134,17 +132,23 @@ if $failed eq 0
 end
 set perturbed = $curplot
 setplot $quiet
-let switch_ohm = 0
-let switch_ohm = ({$perturbed}.v(xdut.gate6) - {$perturbed}.v(iref) - offset) / 1u
-if switch_ohm <= 0 or switch_ohm > 1e6
+let perturbed_offset = 0
+let perturbed_offset = {$perturbed}.v(xdut.gate6) - {$perturbed}.v(iref)
+let resistance = (perturbed_offset - offset) / test_current
+if resistance <= 0 or resistance > 1e6
   echo error: switch resistance out of range
   quit 1
 end
 
-* figures
-print switch_ohm
-print tail_vds_v
-print switch_vds_v
+* hand the readings to the figure script
+echo "test_current $&test_current" > trim_switch_readings.txt
+echo "offset $&offset" >> trim_switch_readings.txt
+echo "perturbed_offset $&perturbed_offset" >> trim_switch_readings.txt
+echo "outn $&output" >> trim_switch_readings.txt
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let drain = drains[$k - 1]
+  echo "drain$k $&drain" >> trim_switch_readings.txt
+end
 quit 0
 .endc
 

@@ -1,5 +1,9 @@
 * Whole-macro fixture
 
+* Use the sparse KLU solver, which cut the step bench's CPU time by a quarter. The noise bench
+* keeps the default solver, because KLU breaks .noise.
+.option klu
+
 * supplies and reference
 vdd vdd 0 {vdd}
 vref ref 0 {vdd}
@@ -23,6 +27,10 @@ rtrim6 high trim6 200
 xdut clk din trim0 trim1 trim2 trim3 trim4 trim5 trim6 iref outp outn vdd 0 firdac
 coutp outp 0 2p
 coutn outn 0 2p
+
+* Guess the phase lines, because the cross-coupled clock gates need thousands of gmin steps
+* without it.
+.nodeset v(xdut.ph1)=0 v(xdut.ph1b)={vdd} v(xdut.ph2)={vdd} v(xdut.ph2b)=0
 
 .control
 set num_threads=1

@@ -2,6 +2,11 @@
 
 namespace eval wave {}
 
+# Tell a finite number from any other field
+proc wave::finite {field} {
+    return [expr {[string is double -strict $field] && ![string match -nocase *n* $field]}]
+}
+
 # Read an ngspice wrdata file of time and value pairs
 proc wave::read {path {columns 1}} {
     if {[catch {open $path r} channel]} {
@@ -25,7 +30,7 @@ proc wave::read {path {columns 1}} {
             error "$path line $number has [llength $fields] fields, expected [expr {2 * $columns}]"
         }
         foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
+            if {![finite $field]} {
                 error "$path line $number has a field that is not a number: '$field'"
             }
         }
@@ -56,7 +61,7 @@ proc wave::read {path {columns 1}} {
 # Read name and value lines written by a deck
 proc wave::params {path names} {
     if {[catch {open $path r} channel]} {
-        error "cannot read the timing file '$path'"
+        error "cannot read the file '$path'"
     }
     set text [::read $channel]
     close $channel
@@ -67,8 +72,11 @@ proc wave::params {path names} {
         if {[llength $fields] == 0} {
             continue
         }
-        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+        if {[llength $fields] != 2 || ![finite [lindex $fields 1]]} {
             error "$path has a garbled line: '$line'"
+        }
+        if {[dict exists $params [lindex $fields 0]]} {
+            error "$path gives [lindex $fields 0] twice"
         }
         dict set params {*}$fields
     }
@@ -78,6 +86,38 @@ proc wave::params {path names} {
         }
     }
     return $params
+}
+
+# Read a table of numbers, one row a line
+proc wave::table {path columns} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read the table file '$path'"
+    }
+    set text [::read $channel]
+    close $channel
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $columns} {
+            error "$path line $number has [llength $fields] fields, expected $columns"
+        }
+        foreach field $fields {
+            if {![finite $field]} {
+                error "$path line $number has a field that is not a number: '$field'"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no rows"
+    }
+    return $rows
 }
 
 # Find the sample interval that holds a time

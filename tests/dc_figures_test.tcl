@@ -1,0 +1,240 @@
+# DC bench figure tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach script {trim_sweep noise trim_switch} {
+    source [file join $root benches post $script.tcl]
+}
+source [file join $root benches trim.tcl]
+set cases [file join $root tests cases dc]
+set scratch [file join $root build tests dc]
+file delete -force $scratch
+file mkdir [file join $scratch empty] [file join $scratch sweep] [file join $scratch noise] [file join $scratch switch]
+
+set passed 0
+set failed 0
+proc report {ok name detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "ok    $name $detail"
+    } else {
+        incr failed
+        puts "FAIL  $name $detail"
+    }
+}
+
+# Compare a figure with its known answer
+proc expect {name script expected tolerance} {
+    if {[catch {uplevel #0 $script} value]} {
+        report 0 $name "raised '$value', expected $expected"
+    } else {
+        report [expr {abs($value - $expected) <= $tolerance}] $name [format "gave %.6f, expected %.6f" $value $expected]
+    }
+}
+
+# Expect a failure that names its reason
+proc expect_error {name script reason} {
+    if {[catch {uplevel #0 $script} message]} {
+        report [expr {[string first $reason $message] >= 0}] $name "failed with '$message'"
+    } else {
+        report 0 $name "returned '$message', expected a failure ($reason)"
+    }
+}
+
+# Run a script as signoff does and return its status and output
+proc run_script {script folder} {
+    set status [catch {exec [info nameofexecutable] $script $folder} output]
+    return [list $status $output]
+}
+
+# Make sweep rows of the ideal trim law, offset by a common level
+proc ideal_rows {scale} {
+    set rows {}
+    for {set code 0} {$code < 128} {incr code} {
+        set swing [expr {$scale / (251.0 + $code)}]
+        lappend rows [list $code [expr {0.01 + $swing / 2}] [expr {0.01 - $swing / 2}]]
+    }
+    return $rows
+}
+
+# Scale one code's swing about the common level
+proc scale_code {rows code factor} {
+    lassign [lindex $rows $code] code ones zeros
+    set swing [expr {$factor * ($ones - $zeros)}]
+    return [lreplace $rows $code $code [list $code [expr {0.01 + $swing / 2}] [expr {0.01 - $swing / 2}]]]
+}
+
+proc figure {rows name} {
+    return [dict get [trim_sweep::figures [trim_sweep::swings $rows]] $name]
+}
+
+proc write_rows {path rows} {
+    set channel [open $path w]
+    foreach row $rows {
+        puts $channel [format " %.10e %.10e %.10e" {*}$row]
+    }
+    close $channel
+}
+
+# Trim sweep on the ideal law, 800 mV at code 64
+puts "trim sweep"
+set ideal [ideal_rows 252.0]
+expect sweep_range {figure $ideal range_pct} 20.19078 0.0001
+expect sweep_step {figure $ideal step_pct} 0.39841 0.0001
+expect sweep_reach_low {figure $ideal reach_low_pct} 20.31746 0.0001
+expect sweep_reach_high {figure $ideal reach_high_pct} 20.0 0.0001
+expect sweep_doubled_reach_low {figure [ideal_rows 504.0] reach_low_pct} 60.15873 0.0001
+expect sweep_doubled_reach_high {figure [ideal_rows 504.0] reach_high_pct} -40.0 0.0001
+expect sweep_doubled_step {figure [ideal_rows 504.0] step_pct} 0.39841 0.0001
+expect sweep_reversed_range {figure [lmap row $ideal other [lreverse $ideal] {
+    list [lindex $row 0] [lindex $other 1] [lindex $other 2]
+}] range_pct} -20.19078 0.0001
+
+# Largest step placed early, late, and as a dip
+expect sweep_step_early {figure [scale_code $ideal 3 1.01] step_pct} 1.39764 0.0001
+expect sweep_step_late {figure [scale_code $ideal 120 1.01] step_pct} 1.27224 0.0001
+expect sweep_step_dip {figure [scale_code $ideal 100 0.99] step_pct} 1.29870 0.0001
+
+# Codes missing, repeated, extra or out of range
+expect_error sweep_missing_code {trim_sweep::swings [lreplace $ideal 37 37]} "code 37 is missing"
+expect_error sweep_repeated_code {trim_sweep::swings [lreplace $ideal 37 37 [lreplace [lindex $ideal 37] 0 0 36]]} "code 36 is given twice"
+expect_error sweep_extra_code {trim_sweep::swings [concat $ideal {{128 0.4 -0.4}}]} "code 128 lies outside 0 to 127"
+expect_error sweep_extra_repeat {trim_sweep::swings [concat $ideal {{5 0.4 -0.4}}]} "code 5 is given twice"
+expect_error sweep_negative_code {trim_sweep::swings [lreplace $ideal 0 0 {-1 0.5 -0.5}]} "code -1 lies outside"
+expect_error sweep_fraction_code {trim_sweep::swings [lreplace $ideal 3 3 {3.5 0.5 -0.5}]} "code 3.5 is not a whole number"
+expect_error sweep_swapped_pattern {trim_sweep::swings [lreplace $ideal 50 50 {50 -0.4 0.4}]} "code 50 swings -0.8000 V, not positive"
+expect_error sweep_zero_swing {trim_sweep::swings [lreplace $ideal 50 50 {50 0.4 0.4}]} "not positive"
+
+# Bad sweep files
+expect_error sweep_no_file {wave::table [file join $cases no_such_sweep.txt] 3} "cannot read the table file"
+expect_error sweep_garbled {wave::table [file join $cases sweep_garbled.txt] 3} "line 2 has a field that is not a number: '4.9x-01'"
+expect_error sweep_short_line {wave::table [file join $cases sweep_short_line.txt] 3} "line 2 has 2 fields, expected 3"
+expect_error sweep_nan {wave::table [file join $cases sweep_nan.txt] 3} "not a number: 'nan'"
+expect_error sweep_empty {wave::table [file join $cases sweep_empty.txt] 3} "holds no rows"
+
+# Run the script on a written sweep and on an empty folder
+write_rows [file join $scratch sweep trim_sweep_swings.txt] $ideal
+lassign [run_script [file join $root benches post trim_sweep.tcl] [file join $scratch sweep]] status output
+report [expr {$status == 0 && [string match "*range_pct = 20.19078*step_pct = 0.39841*reach_low_pct = 20.31746*reach_high_pct = 20.00000*" $output]}] \
+    sweep_script_known "printed '[join [split $output \n] {, }]'"
+lassign [run_script [file join $root benches post trim_sweep.tcl] [file join $scratch empty]] status output
+report [expr {$status != 0 && [string match "*cannot read*" $output]}] sweep_script_empty_folder "printed '$output'"
+
+# Dynamic range against a 400 mV peak
+puts "noise"
+expect noise_100_db {noise::dynamic_range 2.8284e-6} 100.0 0.001
+expect noise_90_db {noise::dynamic_range 8.9e-6} 90.0431 0.001
+expect noise_doubled {noise::dynamic_range 5.6568e-6} 93.9795 0.001
+expect_error noise_zero {noise::dynamic_range 0.0} "not positive"
+expect_error noise_negative {noise::dynamic_range -2.8284e-6} "not positive"
+expect_error noise_loads_above_total {noise::check_loads 1.13899e-6 4.80388e-6} "the loads give"
+expect_error noise_loads_silent {noise::check_loads 4.80388e-6 0.0} "the loads give"
+
+# Noise files
+set names {total loads}
+expect noise_file_total_uv {expr {1e6 * [dict get [wave::params [file join $cases noise_typical.txt] $names] total]}} 4.80388 1e-6
+expect_error noise_no_file {wave::params [file join $cases no_such_noise.txt] $names} "cannot read"
+expect_error noise_no_loads {wave::params [file join $cases noise_no_loads.txt] $names} "gives no loads"
+expect_error noise_garbled {wave::params [file join $cases noise_garbled.txt] $names} "garbled line"
+expect_error noise_repeated {wave::params [file join $cases noise_repeated.txt] $names} "gives total twice"
+foreach {name reason} {
+    noise_typical ""
+    noise_zero "not positive"
+    noise_negative "not positive"
+    noise_loads_above_total "the loads give"
+    noise_garbled "garbled line"
+} {
+    file delete -force [file join $scratch noise]
+    file mkdir [file join $scratch noise]
+    file copy [file join $cases $name.txt] [file join $scratch noise noise_totals.txt]
+    lassign [run_script [file join $root benches post noise.tcl] [file join $scratch noise]] status output
+    if {$reason eq ""} {
+        report [expr {$status == 0 && [string match "*noise_uv = 4.8039*dr_db = 95.399*" $output]}] noise_script_$name "printed '[join [split $output \n] {, }]'"
+    } else {
+        report [expr {$status != 0 && [string first $reason $output] >= 0}] noise_script_$name "printed '$output'"
+    }
+}
+
+# Switch resistance and headroom, the lowest tail first and last
+puts "trim switch"
+set known [wave::params [file join $cases switch_known.txt] [trim_switch::names]]
+set reversed [wave::params [file join $cases switch_known_reversed.txt] [trim_switch::names]]
+expect switch_resistance {trim_switch::resistance $known} 250.0 0.001
+expect switch_doubled_current {trim_switch::resistance [dict replace $known test_current 2e-6]} 125.0 0.001
+expect switch_tail_first {lindex [trim_switch::headroom $known] 0} 0.9 1e-9
+expect switch_tail_last {lindex [trim_switch::headroom $reversed] 0} 0.9 1e-9
+expect switch_vds_last {lindex [trim_switch::headroom $known] 1} 0.4 1e-9
+expect switch_vds_first {lindex [trim_switch::headroom $reversed] 1} 0.4 1e-9
+expect_error switch_zero_current {trim_switch::resistance [dict replace $known test_current 0]} "not positive"
+
+# Bad switch files
+expect_error switch_missing_tap {wave::params [file join $cases switch_missing_tap.txt] [trim_switch::names]} "gives no drain7"
+expect_error switch_garbled {wave::params [file join $cases switch_garbled.txt] [trim_switch::names]} "garbled line: 'drain5 0.95 V'"
+foreach {name reason} {
+    switch_no_resistance "is 0 Ohm, not positive"
+    switch_negative "is -250 Ohm, not positive"
+} {
+    expect_error $name {trim_switch::resistance [wave::params [file join $cases $name.txt] [trim_switch::names]]} $reason
+}
+
+# Run the script on known readings and on an empty folder
+file copy [file join $cases switch_known.txt] [file join $scratch switch trim_switch_readings.txt]
+lassign [run_script [file join $root benches post trim_switch.tcl] [file join $scratch switch]] status output
+report [expr {$status == 0 && [string match "switch_ohm = 250.000*tail_vds_v = 0.90000*switch_vds_v = 0.40000" $output]}] \
+    switch_script_known "printed '[join [split $output \n] {, }]'"
+lassign [run_script [file join $root benches post trim_switch.tcl] [file join $scratch empty]] status output
+report [expr {$status != 0 && [string match "*cannot read*" $output]}] switch_script_empty_folder "printed '$output'"
+
+# Trimmed figures from known swings
+puts "trim bench"
+set figures [trim_bench::figures 0.804 0.8 0.79]
+expect trim_error {dict get $figures error_pct} 0.5 1e-9
+expect trim_untrimmed {dict get $figures untrimmed_error_pct} -1.25 1e-9
+expect trim_drift {dict get $figures drift_pct} 0.5 1e-9
+set figures [trim_bench::figures 0.81 0.805 0.78]
+expect trim_error_unequal {dict get $figures error_pct} 1.25 1e-9
+expect trim_untrimmed_unequal {dict get $figures untrimmed_error_pct} -2.5 1e-9
+expect trim_drift_unequal {dict get $figures drift_pct} 0.62112 0.00001
+
+# Readings from a log, zeros printed before ones at 85 C
+proc log_text {name} {
+    global cases
+    set channel [open [file join $cases $name.txt] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+set swings [trim_bench::readings [log_text trim_log_good] trimmed.sp]
+expect trim_log_room {trim_bench::swing $swings 25 trimmed.sp} 0.8 1e-9
+expect trim_log_hot {trim_bench::swing $swings 85 trimmed.sp} 0.83 1e-9
+expect trim_log_drift {dict get [trim_bench::figures [trim_bench::swing $swings 85 trimmed.sp] [trim_bench::swing $swings 25.0 trimmed.sp] 0.8] drift_pct} 3.75 1e-9
+expect_error trim_log_no_temperature {trim_bench::swing $swings 0 trimmed.sp} "printed no swing at 0.0 C"
+
+# Bad logs
+foreach {name reason} {
+    trim_log_missing_zeros "printed only part of the readings at 85.0 C"
+    trim_log_garbled "printed an unreadable reading: 'reading 25 ones 0.4o2'"
+    trim_log_no_value "printed an unreadable reading: 'reading 85 ones'"
+    trim_log_unknown_pattern "printed an unreadable reading: 'reading 85 one 0.419'"
+    trim_log_repeated "printed the zeros reading at 25.0 C twice"
+} {
+    expect_error $name {trim_bench::readings [log_text $name] trimmed.sp} $reason
+}
+expect_error trim_log_empty {trim_bench::swing [trim_bench::readings "" trimmed.sp] 25 trimmed.sp} "printed no swing at 25.0 C"
+expect_error trim_log_negative_swing {trim_bench::swing [trim_bench::readings [log_text trim_log_negative_swing] trimmed.sp] 85 trimmed.sp} "not positive"
+
+# Run the bench with no run folder and with no netlist
+set saved [array get env SIGNOFF_*]
+foreach name [array names env SIGNOFF_*] {
+    unset env($name)
+}
+set status [catch {exec [info nameofexecutable] [file join $root benches trim.tcl]} output]
+report [expr {$status != 0 && [string match "*no run folder given*" $output]}] trim_bench_no_folder "printed '$output'"
+set env(SIGNOFF_DIR) [file join $scratch empty]
+set status [catch {exec [info nameofexecutable] [file join $root benches trim.tcl]} output]
+report [expr {$status != 0 && [string match "*SIGNOFF_HEADER is not set*" $output]}] trim_bench_no_header "printed '$output'"
+unset env(SIGNOFF_DIR)
+array set env $saved
+
+puts "dc_figures: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
