@@ -18,6 +18,7 @@ unit:
 	tclsh tests/trim_test.tcl
 	tclsh tests/measure_test.tcl
 	tclsh tests/dc_figures_test.tcl
+	tclsh tests/timing_figures_test.tcl
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -33,7 +33,7 @@ xline din tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 
 .control
 set num_threads=1
-save v(vdd) v(ph1) v(ph1b) v(ph2) v(ph2b)
+save v(vdd) v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b)
 echo "Running four clocks"
 tran 10p 340n 0 1n
 
@@ -45,67 +45,19 @@ if (v(ph2)[0] lt vsup - 0.05) | (v(ph2b)[0] gt 0.05) | (v(ph1)[0] gt 0.05) | (v(
   quit 1
 end
 
-* Timing
+* Hand the fourth clock to the figure script
 let period = 81.380208n
 let start = 10n
-
-* Conduction thresholds
-* A gate conducts while its nfet gate is above 0.3 V or its pfet gate is below vdd - 0.3 V.
-let lo = 0.3
-let hi = vsup - 0.3
-
-* Rising edge of the fourth clock
-let tedge = start + 3 * period
-let t2n = -1
-let t2p = -1
-let t1n = -1
-let t1p = -1
-meas tran t2n when v(ph2)=$&lo fall=1 td=$&tedge >> measures.txt
-meas tran t2p when v(ph2b)=$&hi rise=1 td=$&tedge >> measures.txt
-meas tran t1n when v(ph1)=$&lo rise=1 td=$&tedge >> measures.txt
-meas tran t1p when v(ph1b)=$&hi fall=1 td=$&tedge >> measures.txt
-if (t2n lt 0) | (t2p lt 0) | (t1n lt 0) | (t1p lt 0)
-  echo "error: a phase edge after the rising clock edge was not found"
-  quit 1
-end
-let stop2 = t2n
-if t2p gt t2n
-  let stop2 = t2p
-end
-let start1 = t1n
-if t1p lt t1n
-  let start1 = t1p
-end
-let rise_gap = (start1 - stop2) * 1e9
-echo "Rising edge: phase 2 off at $&stop2 s, phase 1 on at $&start1 s"
-
-* Falling edge of the fourth clock
-let tedge = start + 3.5 * period
-let t1n = -1
-let t1p = -1
-let t2n = -1
-let t2p = -1
-meas tran t1n when v(ph1)=$&lo fall=1 td=$&tedge >> measures.txt
-meas tran t1p when v(ph1b)=$&hi rise=1 td=$&tedge >> measures.txt
-meas tran t2n when v(ph2)=$&lo rise=1 td=$&tedge >> measures.txt
-meas tran t2p when v(ph2b)=$&hi fall=1 td=$&tedge >> measures.txt
-if (t2n lt 0) | (t2p lt 0) | (t1n lt 0) | (t1p lt 0)
-  echo "error: a phase edge after the falling clock edge was not found"
-  quit 1
-end
-let stop1 = t1n
-if t1p gt t1n
-  let stop1 = t1p
-end
-let start2 = t2n
-if t2p lt t2n
-  let start2 = t2p
-end
-let fall_gap = (start2 - stop1) * 1e9
-echo "Falling edge: phase 1 off at $&stop1 s, phase 2 on at $&start2 s"
-
-* Report both edges
-echo "gap_ns = $&rise_gap"
-echo "gap_ns = $&fall_gap"
+let rise_edge = start + 3 * period
+let fall_edge = start + 3.5 * period
+let stop = start + 4 * period
+echo "vdd $&vsup" > clock_gen_timing.txt
+echo "rise_edge $&rise_edge" >> clock_gen_timing.txt
+echo "fall_edge $&fall_edge" >> clock_gen_timing.txt
+echo "stop $&stop" >> clock_gen_timing.txt
+* The phases are linearized on the run's 10 ps step, which moves their crossings by under a
+* picosecond.
+linearize v(ph1) v(ph1b) v(ph2) v(ph2b) v(clk)
+wrdata clock_gen_wave.txt v(ph1) v(ph1b) v(ph2) v(ph2b) v(clk)
 .endc
 .end

@@ -151,7 +151,7 @@ cwb20 tapb20 0 30f
 
 .control
 set num_threads=1
-save v(vdd) v(ph1) v(ph1b) v(ph2) v(ph2b) v(tap1) v(tapb1) v(tap10) v(tapb10) v(tap20) v(tapb20)
+save v(vdd) v(clk) v(din) v(ph1) v(ph1b) v(ph2) v(ph2b) v(tap1) v(tapb1) v(tap10) v(tapb10) v(tap20) v(tapb20)
 + v(xline.x10.n1) v(xline.x10.n3)
 echo "Running 48 clocks"
 tran 1n 3.95u 0 10n
@@ -165,7 +165,10 @@ if (v(ph2)[0] lt vsup - 0.05) | (v(ph1)[0] gt 0.05) | (v(tap10)[0] gt 0.05) | (v
 end
 
 * Timing
-let period = 81.380208n
+* The period is kept as quoted text for the figure script, because echo prints a number to six
+* digits only.
+set clock_period = "81.380208e-9"
+let period = $clock_period
 let start = 10n
 let points = length(time)
 compose bits values 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1
@@ -175,107 +178,32 @@ if start + (nbits - 0.25) * period gt time[points - 1]
   quit 1
 end
 
-* Compare taps 1 and 20 with the pattern
-* Each tap is read in the middle of the clock low phase. A tap counts as wrong unless it and its
-* complement are both within a fifth of the supply of their expected rails.
-echo "Checking taps 1 and 20"
-let margin = 0.2 * vsup
-let errors = 0
-let checked = 0
+* Hand the timing and the pattern to the figure script
+* Each tap is read three quarters into its clock, and the stored nodes are read from 5 ns after
+* each clock edge, once the phases and the previous stage have settled.
+let first_sample = start + 0.75 * period
+let tap1_bits = nbits
+let tap20_bits = nbits - 19
+let settle = 5n
+echo "vdd $&vsup" > delay_line_timing.txt
+echo "period $clock_period" >> delay_line_timing.txt
+echo "start $&start" >> delay_line_timing.txt
+echo "first_sample $&first_sample" >> delay_line_timing.txt
+echo "tap1_bits $&tap1_bits" >> delay_line_timing.txt
+echo "tap20_bits $&tap20_bits" >> delay_line_timing.txt
+echo "settle $&settle" >> delay_line_timing.txt
+echo "bits $&nbits" >> delay_line_timing.txt
 let j = 0
 while j lt nbits
-  let ts = start + (j + 0.75) * period
-  let k = floor(points * mean(time lt ts) + 0.5)
-  let w = (ts - time[k-1]) / (time[k] - time[k-1])
-  let tap = v(tap1)[k-1] + (v(tap1)[k] - v(tap1)[k-1]) * w
-  let tapb = v(tapb1)[k-1] + (v(tapb1)[k] - v(tapb1)[k-1]) * w
-  let want = bits[j] * vsup
-  if (abs(tap - want) gt margin) | (abs(tapb - vsup + want) gt margin)
-    let errors = errors + 1
-  end
-  let checked = checked + 1
-  if j ge 19
-    let tap = v(tap20)[k-1] + (v(tap20)[k] - v(tap20)[k-1]) * w
-    let tapb = v(tapb20)[k-1] + (v(tapb20)[k] - v(tapb20)[k-1]) * w
-    let want = bits[j-19] * vsup
-    if (abs(tap - want) gt margin) | (abs(tapb - vsup + want) gt margin)
-      let errors = errors + 1
-    end
-    let checked = checked + 1
-  end
+  let bit = bits[j]
+  echo "bit$&j $&bit" >> delay_line_timing.txt
   let j = j + 1
 end
-echo "Checked $&checked tap readings"
 
-* Droop of the stored nodes of stage 10
-* Each hold is read from 5 ns after its clock edge, once the phases and the previous stage have
-* settled, up to the next edge, and the change is scaled to the whole half clock.
-echo "Measuring droop in stage 10"
-let half = period / 2
-let scale = half / (half - 5n)
-let droop = 0
-let j = 0
-while j lt nbits - 1
-  let ta = start + j * period + 5n
-  let tb = start + j * period + half
-  let ka = floor(points * mean(time lt ta) + 0.5)
-  let kb = floor(points * mean(time lt tb) + 0.5)
-  let wa = (ta - time[ka-1]) / (time[ka] - time[ka-1])
-  let wb = (tb - time[kb-1]) / (time[kb] - time[kb-1])
-  let va = v(xline.x10.n3)[ka-1] + (v(xline.x10.n3)[ka] - v(xline.x10.n3)[ka-1]) * wa
-  let vb = v(xline.x10.n3)[kb-1] + (v(xline.x10.n3)[kb] - v(xline.x10.n3)[kb-1]) * wb
-  if abs(vb - va) * scale gt droop
-    let droop = abs(vb - va) * scale
-  end
-  let ta = tb + 5n
-  let tb = start + (j + 1) * period
-  let ka = floor(points * mean(time lt ta) + 0.5)
-  let kb = floor(points * mean(time lt tb) + 0.5)
-  let wa = (ta - time[ka-1]) / (time[ka] - time[ka-1])
-  let wb = (tb - time[kb-1]) / (time[kb] - time[kb-1])
-  let va = v(xline.x10.n1)[ka-1] + (v(xline.x10.n1)[ka] - v(xline.x10.n1)[ka-1]) * wa
-  let vb = v(xline.x10.n1)[kb-1] + (v(xline.x10.n1)[kb] - v(xline.x10.n1)[kb-1]) * wb
-  if abs(vb - va) * scale gt droop
-    let droop = abs(vb - va) * scale
-  end
-  let j = j + 1
-end
-let droop_mv = droop * 1000
-
-* Lowest crossing of tap 10 and its complement
-* Tap 10 moves once for every change of the pattern that reaches it. Any other crossing is a
-* glitch and fails the run.
-echo "Finding the crossings of tap 10"
-let last = points - 1
-let diff = v(tap10) - v(tapb10)
-let da = diff[0,last-1]
-let db = diff[1,last]
-let va = v(tap10)[0,last-1]
-let vb = v(tap10)[1,last]
-let hit = (da * db) lt 0
-let cross = va + (vb - va) * da / (da - db + 1 - hit)
-let cross_v = vecmin(hit * cross + (1 - hit) * 10)
-let crossings = floor(mean(hit) * length(hit) + 0.5)
-let expected = 0
-let previous = 0
-let j = 0
-while j lt nbits
-  if start + (j + 9.5) * period + 5n lt time[last]
-    if bits[j] ne previous
-      let expected = expected + 1
-    end
-    let previous = bits[j]
-  end
-  let j = j + 1
-end
-if crossings ne expected
-  echo "error: tap 10 crossed its complement $&crossings times, expected $&expected"
-  quit 1
-end
-
-* Report
-echo "errors = $&errors"
-echo "droop_mv = $&droop_mv"
-echo "cross_v = $&cross_v"
+* Write the waveforms at the simulator's own points
+* They are not linearized, because a grid fine enough to keep the crossings of tap 10 in place would
+* make the file a hundred times longer.
+wrdata delay_line_wave.txt v(clk) v(din) v(tap1) v(tapb1) v(tap20) v(tapb20) v(tap10) v(tapb10)
++ v(xline.x10.n1) v(xline.x10.n3)
 .endc
 .end

@@ -3,7 +3,7 @@
 .include analog/firdac.spice
 
 * timing
-.param period = 81.38n
+.param period = 81.380208n
 .param edge = 0.5n
 .param first_rise = 10n
 .param start = {first_rise + 1n}

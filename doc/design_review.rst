@@ -61,7 +61,7 @@ The architecture was reviewed before design work started, against the specificat
      - If ph1b lags ph1 by an inverter that drives 20 gates, the real conduction gap of the transmission gates is near zero while ph1 and ph2 alone show 0.5 ns.
      - moderate
      - The gap is measured between the conduction windows of both device polarities.
-     - ``clock_gen`` (project row clock_gap) at every corner
+     - ``clock_gen`` (project row clock_gap) at every corner and the figure script's tests
    * - S1
      - The trim span is off centre. A typical part with exactly 2 kOhm loads needs 318.75 units (code 67.75), so the span of 251 to 378 units reaches -21.3% and +18.6% about it. A part whose swing is 20% high needs code 131.5 and cannot be trimmed, while trim_range still reads 20.19% because it is taken about the span's own middle.
      - serious

@@ -151,6 +151,29 @@ proc wave::at {wave column time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
+# Times at which a column crosses a level, rising, falling or either way
+proc wave::crossings {wave column level {direction either}} {
+    if {$direction ni {rise fall either}} {
+        error "unknown crossing direction '$direction'"
+    }
+    set times [dict get $wave time]
+    set values [lindex [dict get $wave values] $column]
+
+    set found {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set rising [expr {$v0 < $level && $v1 >= $level}]
+        set falling [expr {$v0 > $level && $v1 <= $level}]
+        if {($rising && $direction ne "fall") || ($falling && $direction ne "rise")} {
+            lappend found [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $found
+}
+
 # Integrate value times cos and sin of a frequency (0 gives the plain integral)
 proc wave::integrate {wave column start stop frequency} {
     if {$stop <= $start} {

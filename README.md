@@ -1,0 +1,101 @@
+# elltapfir
+
+elltapfir is a hard-macro audio DAC for the headset path of an SoC on SKY130. It is a semi-digital FIR-DAC. The 1-bit PWM stream from the DSP runs down a 20-stage dynamic delay line clocked at 12.288 MHz, and every stage steers a tail current proportional to its filter coefficient into one of two res_high_po loads. The summed currents give an 800 mV full-scale differential output that is already filtered, because the filter is the sum of 20 delayed 1-bit DACs and adds no distortion of its own. A 7-bit trim of the reference mirror sets the full scale in production.
+
+```
+            clk ──► clock_gen ──► ph1 ph1b ph2 ph2b
+                                    │
+ din ──► [stage 1]─►[stage 2]─► ... ─►[stage 20]─► dummy     delay_line
+            │tap/tapb  │               │
+        ┌───┴──────────┴───────────────┴────┐
+        │ 20 switch pairs                   │
+        │ 20 tails of 5 c(k) units          │ dac_core
+ iref ─►│ M_ref (251 units) + 7 trim units  │
+        │ trim[6:0] gate switches           │
+        └───────────┬──────────────┬────────┘
+                  outp           outn ──► load (2 x 1.97 kOhm res_high_po to vdd)
+```
+
+The coefficients are the three-fold convolution of an 8-tap moving average with its two unit end taps removed (3, 6, 10, 15, 21, 28, 36, 42, 46, 48 and back down), 510 in all. PWM frames are 8 clocks long, so the 1.536 MHz carrier and its harmonics fall on the filter's nulls apart from a truncation residue of -54.2 dBFS.
+
+## Results
+
+The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` on the schematic at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. No layout is drawn yet, so no figure comes from an extracted netlist, and the model row has no figure because the model is not built yet. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Step response, largest error against the running sum of the coefficients, typical | at most 0.5 | 0.0003 | %FS | tt | 0.0003 | 0.0003 | met on the schematic |
+| Step response, largest error against the running sum of the coefficients | at most 0.5 | 0.0006 | %FS | ss_cold | 0.0002 | 0.0006 | met on the schematic |
+| Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.0383 | %FS | tt | 0.0383 | 0.0383 | met on the schematic |
+| Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.0521 | %FS | ss_cold | 0.0199 | 0.0521 | met on the schematic |
+| Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 242.82 | uA | tt | 242.82 | 242.82 | met on the schematic |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -53.545 | dBFS | tt sample 20 | -55.321 | -53.545 | met on the schematic |
+| Sigma over mean of the smallest coefficient's tail current | at most 0.05 | 0.0013996 |  | tt, sigma/mean of 30 samples | 0.0013996 | 0.0013996 | met on the schematic |
+| Full-scale swing after trim against 800 mV, 1.8 V, 25 C | at least -0.5, at most 0.5 | -0.1912 | % | ff_hot temp=25 vdd=1.8 | -0.1912 | 0.1297 | met on the schematic |
+| Full-scale swing after trim against 800 mV, at the supply limits, 25 C | at least -1, at most 1 | -0.265 | % | ff_hot temp=25 vdd=1.62 | -0.265 | 0.1953 | met on the schematic |
+| Full-scale swing before trim (default code) against 800 mV, 1.8 V, 25 C | no limit | -0.188 | % | tt temp=25 vdd=1.8 | -14.432 | 13.08 | measured on the schematic (stretch) |
+| Trimmed full-scale swing at 0 C and 85 C against its value at 25 C | at least -1, at most 1 | 3.2645 | % | ss_cold temp=85 vdd=1.8 | -1.1162 | 3.2645 | missed on the schematic (stretch) |
+| Trim range, half the span between codes 0 and 127 over its middle | at least 20 | 20.159 | % | ff_hot | 20.159 | 20.177 | met on the schematic |
+| Largest full-scale change between adjacent trim codes | at most 0.4 | 0.39808 | % | ss_cold | 0.39766 | 0.39808 | met on the schematic |
+| Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | at least 90 | 94.625 | dB | ss_cold | 94.625 | 96.158 | met on the schematic |
+| Real-number model against the transistors, nine settled codes | at most 0.2 |  | %FS |  |  |  | not measured |
+| Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | at least 0.5, at most 3 | 0.8242 | ns | ff_hot | 0.8242 | 1.8341 | met on the schematic |
+| Bits at taps 1 and 20 that differ from the delayed input | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Droop of a stored dynamic node over half a clock | at most 50 | 5.4578 | mV | ff_hot | 1.1633 | 5.4578 | met on the schematic |
+| On-resistance of the MSB trim unit's gate switch | at most 1000 | 561.32 | Ohm | ss_cold | 78.51 | 561.32 | met on the schematic |
+| Lowest tail drain voltage, all ones, code 64 | at least 0.6 | 0.77267 | V | ss_cold | 0.77267 | 1.198 | met on the schematic |
+| Lowest Vds of a conducting switch, all ones, code 64 | at least 0.3 | 0.40032 | V | ss_cold | 0.40032 | 0.42833 | met on the schematic |
+| Lowest part, below 800 mV, that code 0 still trims | at least 20 | 20.148 | % | tt | 20.148 | 20.148 | met on the schematic |
+| Highest part, above 800 mV, that code 127 still trims | at least 20 | 20.201 | % | tt | 20.201 | 20.201 | met on the schematic |
+
+## Running it
+
+You need a machine with ngspice, Tcl 8.6 with tcllib, GNU make, the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`.
+
+Run the whole macro at typical (the step response and the nine settled duty codes, about 10 minutes):
+
+```
+make sim
+```
+
+Run the tests of the trim procedure and of the bench figure scripts, then `signoff run` on every configuration in `signoff/`:
+
+```
+make test
+```
+
+`make plots` runs the typical benches again and draws `doc/plots/step.png` and `doc/plots/codes.png` with gnuplot (Debian package `gnuplot-nox`). The PNGs in the repository were drawn that way.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V, 0 C to 85 C |
+| clk | input | 12.288 MHz clock, din is captured at its falling edge |
+| din | input | PWM bitstream, launched at the rising edge of clk |
+| trim0 to trim6 | input | static trim code, trim6 is the MSB, a larger code gives a smaller full scale, default 64 |
+| iref | input | 25 uA sunk by the diode-connected M_ref |
+| outp, outn | output | loads to vdd, all ones gives v(outp) - v(outn) = +400 mV |
+
+## Production trim
+
+The tester reads v(outp) - v(outn) with all ones and with all zeros at a known code, normally 64, and writes one reading a line in any order:
+
+```
+code 64
+ones 0.4012
+zeros -0.3995
+```
+
+`tclsh trim/trim.tcl READINGS` prints the code round((251 + c_read) S / 0.8 - 251), where S is ones minus zeros. It stops with a message on a missing, repeated or garbled line, on a swing that is not positive and on a code outside 0 to 127.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| analog/ | one SPICE subcircuit a block: clock_gen, delay_stage, delay_line, dac_core, load and the top level firdac |
+| benches/ | ngspice decks, the trim command bench, and the Tcl figure scripts in benches/post/ |
+| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| trim/ | the production trim procedure |
+| tests/ | tests of the trim procedure and of the figure scripts, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| doc/ | design review, design notes and plots |
