@@ -37,3 +37,22 @@ Each entry is a design failure met while the first cut of the macro was built at
 ## Whole macro
 
 **Transient step forced to 0.5 ns.** ngspice caps the internal step at the print step when no maximum is given, so the step bench took 2.5 min. A maximum step of 10 ns gave the same samples in 1.5 min, and `.option klu` cut another quarter. The noise bench keeps the default solver, because KLU breaks `.noise`.
+
+## CPU time at typical
+
+Each figure is the time of one single-threaded ngspice run of the bench at tt through `signoff sim`, on an 8-core machine that was running other simulations at the same time, so the figures are upper bounds within about 20%.
+
+| Bench | CPU time | Budget |
+|---|---|---|
+| step | 60 s | 2 min |
+| codes | 366 s | 9 min |
+| residue | 70 s a sample | 1.5 min a sample |
+| taps | 2.7 s a sample | 20 s a sample |
+| trim | 3.8 s a supply and temperature point | 1 min |
+| trim_sweep | 36 s | 1 min |
+| noise | 3.4 s | 30 s |
+| trim_switch | 2.6 s | |
+| clock_gen | 12 s | |
+| delay_line | 57 s | |
+
+A whole `signoff run signoff/firdac.toml` (three corners, 30 mismatch samples for the residue and the taps, the trim bench at five supply and temperature points, and the planted fault) took 12.5 min on 8 cores and 77 min of CPU time.
