@@ -10,42 +10,7 @@ set scratch [file join $root build tests dc]
 file delete -force $scratch
 file mkdir [file join $scratch empty] [file join $scratch sweep] [file join $scratch noise] [file join $scratch switch]
 
-set passed 0
-set failed 0
-proc report {ok name detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok    $name $detail"
-    } else {
-        incr failed
-        puts "FAIL  $name $detail"
-    }
-}
-
-# Compare a figure with its known answer
-proc expect {name script expected tolerance} {
-    if {[catch {uplevel #0 $script} value]} {
-        report 0 $name "raised '$value', expected $expected"
-    } else {
-        report [expr {abs($value - $expected) <= $tolerance}] $name [format "gave %.6f, expected %.6f" $value $expected]
-    }
-}
-
-# Expect a failure that names its reason
-proc expect_error {name script reason} {
-    if {[catch {uplevel #0 $script} message]} {
-        report [expr {[string first $reason $message] >= 0}] $name "failed with '$message'"
-    } else {
-        report 0 $name "returned '$message', expected a failure ($reason)"
-    }
-}
-
-# Run a script as signoff does and return its status and output
-proc run_script {script folder} {
-    set status [catch {exec [info nameofexecutable] $script $folder} output]
-    return [list $status $output]
-}
+source [file join $root tests harness.tcl]
 
 # Make sweep rows of the ideal trim law, offset by a common level
 proc ideal_rows {scale} {
@@ -236,5 +201,4 @@ report [expr {$status != 0 && [string match "*SIGNOFF_HEADER is not set*" $outpu
 unset env(SIGNOFF_DIR)
 array set env $saved
 
-puts "dc_figures: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish dc_figures

@@ -9,50 +9,7 @@ set scratch [file join $root build tests measure]
 file delete -force $scratch
 file mkdir [file join $scratch empty] [file join $scratch known]
 
-set passed 0
-set failed 0
-proc report {ok name detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok    $name $detail"
-    } else {
-        incr failed
-        puts "FAIL  $name $detail"
-    }
-}
-
-# Compare a figure with its known answer
-proc expect {name script expected tolerance} {
-    if {[catch {uplevel #0 $script} value]} {
-        report 0 $name "raised '$value', expected $expected"
-    } else {
-        report [expr {abs($value - $expected) <= $tolerance}] $name [format "gave %.4f, expected %.4f" $value $expected]
-    }
-}
-
-# Expect a failure that names its reason
-proc expect_error {name script reason} {
-    if {[catch {uplevel #0 $script} message]} {
-        report [expr {[string first $reason $message] >= 0}] $name "failed with '$message'"
-    } else {
-        report 0 $name "returned '$message', expected a failure ($reason)"
-    }
-}
-
-proc write_columns {path times columns} {
-    set channel [open $path w]
-    set count [llength $times]
-    for {set i 0} {$i < $count} {incr i} {
-        set t [lindex $times $i]
-        set line ""
-        foreach column $columns {
-            append line [format " %.9e %.9e" $t [lindex $column $i]]
-        }
-        puts $channel $line
-    }
-    close $channel
-}
+source [file join $root tests harness.tcl]
 
 set period 81.38e-9
 set tau 4e-9
@@ -177,5 +134,4 @@ close $channel
 set status [catch {exec [info nameofexecutable] [file join $root benches post step.tcl] [file join $scratch known]} output]
 report [expr {$status == 0 && [regexp {^shape_error_pct = 0\.00} $output]}] script_known_step "printed '$output'"
 
-puts "measure: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish measure

@@ -9,56 +9,7 @@ set scratch [file join $root build tests timing]
 file delete -force $scratch
 file mkdir [file join $scratch empty] [file join $scratch clock] [file join $scratch line]
 
-set passed 0
-set failed 0
-proc report {ok name detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok    $name $detail"
-    } else {
-        incr failed
-        puts "FAIL  $name $detail"
-    }
-}
-
-# Compare a figure with its known answer
-proc expect {name script expected tolerance} {
-    if {[catch {uplevel #0 $script} value]} {
-        report 0 $name "raised '$value', expected $expected"
-    } else {
-        report [expr {abs($value - $expected) <= $tolerance}] $name [format "gave %.6f, expected %.6f" $value $expected]
-    }
-}
-
-# Expect a failure that names its reason
-proc expect_error {name script reason} {
-    if {[catch {uplevel #0 $script} message]} {
-        report [expr {[string first $reason $message] >= 0}] $name "failed with '$message'"
-    } else {
-        report 0 $name "returned '$message', expected a failure ($reason)"
-    }
-}
-
-# Run a script as signoff does and return its status and output
-proc run_script {script folder} {
-    set status [catch {exec [info nameofexecutable] $script $folder} output]
-    return [list $status $output]
-}
-
-proc write_columns {path times columns} {
-    set channel [open $path w]
-    set count [llength $times]
-    for {set i 0} {$i < $count} {incr i} {
-        set t [lindex $times $i]
-        set line ""
-        foreach column $columns {
-            append line [format " %.12e %.12e" $t [lindex $column $i]]
-        }
-        puts $channel $line
-    }
-    close $channel
-}
+source [file join $root tests harness.tcl]
 
 proc write_params {path params} {
     set channel [open $path w]
@@ -399,5 +350,4 @@ foreach {name file reason} {
 lassign [run_script [file join $root benches post delay_line.tcl] [file join $scratch empty]] status output
 report [expr {$status != 0 && [string match "*cannot read*" $output]}] line_script_empty_folder "printed '$output'"
 
-puts "timing_figures: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish timing_figures

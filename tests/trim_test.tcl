@@ -39,18 +39,7 @@ set expected_errors {
     no_such_file             "cannot read the readings file"
 }
 
-set passed 0
-set failed 0
-proc report {ok name detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok    $name $detail"
-    } else {
-        incr failed
-        puts "FAIL  $name $detail"
-    }
-}
+source [file join $root tests harness.tcl]
 
 # Check the codes
 foreach {name code} $expected_codes {
@@ -81,5 +70,4 @@ report [expr {$status != 0 && [string match "*not positive*" $output]}] command_
 set status [catch {exec [info nameofexecutable] $script} output]
 report [expr {$status != 0 && [string match "*usage*" $output]}] command_no_argument "printed '$output'"
 
-puts "trim: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish trim

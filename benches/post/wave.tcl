@@ -7,25 +7,33 @@ proc wave::finite {field} {
     return [expr {[string is double -strict $field] && ![string match -nocase *n* $field]}]
 }
 
-# Read an ngspice wrdata file of time and value pairs
-proc wave::read {path {columns 1}} {
+# Split a text file into its numbered lines of fields, blank lines left out
+proc wave::lines {path kind} {
     if {[catch {open $path r} channel]} {
-        error "cannot read the waveform file '$path'"
+        error "cannot read the $kind '$path'"
     }
     set text [::read $channel]
     close $channel
 
-    set times {}
-    for {set column 0} {$column < $columns} {incr column} {
-        set samples($column) {}
-    }
+    set numbered {}
     set number 0
     foreach line [split $text \n] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
+        if {[llength $fields] > 0} {
+            lappend numbered $number $fields
         }
+    }
+    return $numbered
+}
+
+# Read an ngspice wrdata file of time and value pairs
+proc wave::read {path {columns 1}} {
+    set times {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set samples($column) {}
+    }
+    foreach {number fields} [lines $path "waveform file"] {
         if {[llength $fields] != 2 * $columns} {
             error "$path line $number has [llength $fields] fields, expected [expr {2 * $columns}]"
         }
@@ -60,20 +68,10 @@ proc wave::read {path {columns 1}} {
 
 # Read name and value lines written by a deck
 proc wave::params {path names} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read the file '$path'"
-    }
-    set text [::read $channel]
-    close $channel
-
     set params [dict create]
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
+    foreach {number fields} [lines $path file] {
         if {[llength $fields] != 2 || ![finite [lindex $fields 1]]} {
-            error "$path has a garbled line: '$line'"
+            error "$path has a garbled line: '[join $fields]'"
         }
         if {[dict exists $params [lindex $fields 0]]} {
             error "$path gives [lindex $fields 0] twice"
@@ -90,20 +88,8 @@ proc wave::params {path names} {
 
 # Read a table of numbers, one row a line
 proc wave::table {path columns} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read the table file '$path'"
-    }
-    set text [::read $channel]
-    close $channel
-
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
+    foreach {number fields} [lines $path "table file"] {
         if {[llength $fields] != $columns} {
             error "$path line $number has [llength $fields] fields, expected $columns"
         }

@@ -52,7 +52,7 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` on t
 
 You need a machine with ngspice, Tcl 8.6 with tcllib, GNU make, the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`.
 
-Run the whole macro at typical (the step response and the nine settled duty codes, about 10 minutes):
+Run the whole macro at typical (the step response and the nine settled duty codes, about 7 minutes of one core):
 
 ```
 make sim
