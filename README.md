@@ -26,10 +26,10 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` on t
 |---|---|---|---|---|---|---|---|
 | Step response, largest error against the running sum of the coefficients, typical | at most 0.5 | 0.0003 | %FS | tt | 0.0003 | 0.0003 | met on the schematic |
 | Step response, largest error against the running sum of the coefficients | at most 0.5 | 0.0006 | %FS | ss_cold | 0.0002 | 0.0006 | met on the schematic |
-| Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.0383 | %FS | tt | 0.0383 | 0.0383 | met on the schematic |
-| Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.0521 | %FS | ss_cold | 0.0199 | 0.0521 | met on the schematic |
-| Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 242.82 | uA | tt | 242.82 | 242.82 | met on the schematic |
-| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -53.545 | dBFS | tt sample 20 | -55.321 | -53.545 | met on the schematic |
+| Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.0382 | %FS | tt | 0.0382 | 0.0382 | met on the schematic |
+| Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.0534 | %FS | ss_cold | 0.0197 | 0.0534 | met on the schematic |
+| Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 242.58 | uA | tt | 242.58 | 242.58 | met on the schematic |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -53.546 | dBFS | tt sample 20 | -55.323 | -53.546 | met on the schematic |
 | Sigma over mean of the smallest coefficient's tail current | at most 0.05 | 0.0013996 |  | tt, sigma/mean of 30 samples | 0.0013996 | 0.0013996 | met on the schematic |
 | Full-scale swing after trim against 800 mV, 1.8 V, 25 C | at least -0.5, at most 0.5 | -0.1912 | % | ff_hot temp=25 vdd=1.8 | -0.1912 | 0.1297 | met on the schematic |
 | Full-scale swing after trim against 800 mV, at the supply limits, 25 C | at least -1, at most 1 | -0.265 | % | ff_hot temp=25 vdd=1.62 | -0.265 | 0.1953 | met on the schematic |
@@ -39,7 +39,7 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` on t
 | Largest full-scale change between adjacent trim codes | at most 0.4 | 0.39808 | % | ss_cold | 0.39766 | 0.39808 | met on the schematic |
 | Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | at least 90 | 94.625 | dB | ss_cold | 94.625 | 96.158 | met on the schematic |
 | Real-number model against the transistors, nine settled codes | at most 0.2 |  | %FS |  |  |  | not measured |
-| Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | at least 0.5, at most 3 | 0.8242 | ns | ff_hot | 0.8242 | 1.8341 | met on the schematic |
+| Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | at least 0.5, at most 3 | 0.8242 | ns | ff_hot | 0.8242 | 1.834 | met on the schematic |
 | Bits at taps 1 and 20 that differ from the delayed input | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Droop of a stored dynamic node over half a clock | at most 50 | 5.4578 | mV | ff_hot | 1.1633 | 5.4578 | met on the schematic |
 | On-resistance of the MSB trim unit's gate switch | at most 1000 | 561.32 | Ohm | ss_cold | 78.51 | 561.32 | met on the schematic |
