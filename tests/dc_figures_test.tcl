@@ -79,11 +79,10 @@ expect_error sweep_empty {wave::table [file join $cases sweep_empty.txt] 3} "hol
 
 # Run the script on a written sweep and on an empty folder
 write_rows [file join $scratch sweep trim_sweep_swings.txt] $ideal
-lassign [run_script [file join $root benches post trim_sweep.tcl] [file join $scratch sweep]] status output
-report [expr {$status == 0 && [string match "*range_pct = 20.19078*step_pct = 0.39841*reach_low_pct = 20.31746*reach_high_pct = 20.00000*" $output]}] \
-    sweep_script_known "printed '[join [split $output \n] {, }]'"
-lassign [run_script [file join $root benches post trim_sweep.tcl] [file join $scratch empty]] status output
-report [expr {$status != 0 && [string match "*cannot read*" $output]}] sweep_script_empty_folder "printed '$output'"
+set script [file join $root benches post trim_sweep.tcl]
+expect_output sweep_script_known "*range_pct = 20.19078*step_pct = 0.39841*reach_low_pct = 20.31746*reach_high_pct = 20.00000*" \
+    $script [file join $scratch sweep]
+expect_refusal sweep_script_empty_folder "cannot read" $script [file join $scratch empty]
 
 # Dynamic range against a 400 mV peak
 puts "noise"
@@ -112,11 +111,11 @@ foreach {name reason} {
     file delete -force [file join $scratch noise]
     file mkdir [file join $scratch noise]
     file copy [file join $cases $name.txt] [file join $scratch noise noise_totals.txt]
-    lassign [run_script [file join $root benches post noise.tcl] [file join $scratch noise]] status output
+    set script [file join $root benches post noise.tcl]
     if {$reason eq ""} {
-        report [expr {$status == 0 && [string match "*noise_uv = 4.8039*dr_db = 95.399*" $output]}] noise_script_$name "printed '[join [split $output \n] {, }]'"
+        expect_output noise_script_$name "*noise_uv = 4.8039*dr_db = 95.399*" $script [file join $scratch noise]
     } else {
-        report [expr {$status != 0 && [string first $reason $output] >= 0}] noise_script_$name "printed '$output'"
+        expect_refusal noise_script_$name $reason $script [file join $scratch noise]
     }
 }
 
@@ -144,11 +143,10 @@ foreach {name reason} {
 
 # Run the script on known readings and on an empty folder
 file copy [file join $cases switch_known.txt] [file join $scratch switch trim_switch_readings.txt]
-lassign [run_script [file join $root benches post trim_switch.tcl] [file join $scratch switch]] status output
-report [expr {$status == 0 && [string match "switch_ohm = 250.000*tail_vds_v = 0.90000*switch_vds_v = 0.40000" $output]}] \
-    switch_script_known "printed '[join [split $output \n] {, }]'"
-lassign [run_script [file join $root benches post trim_switch.tcl] [file join $scratch empty]] status output
-report [expr {$status != 0 && [string match "*cannot read*" $output]}] switch_script_empty_folder "printed '$output'"
+set script [file join $root benches post trim_switch.tcl]
+expect_output switch_script_known "switch_ohm = 250.000*tail_vds_v = 0.90000*switch_vds_v = 0.40000" \
+    $script [file join $scratch switch]
+expect_refusal switch_script_empty_folder "cannot read" $script [file join $scratch empty]
 
 # Trimmed figures from known swings
 puts "trim bench"
@@ -193,11 +191,9 @@ set saved [array get env SIGNOFF_*]
 foreach name [array names env SIGNOFF_*] {
     unset env($name)
 }
-set status [catch {exec [info nameofexecutable] [file join $root benches trim.tcl]} output]
-report [expr {$status != 0 && [string match "*no run folder given*" $output]}] trim_bench_no_folder "printed '$output'"
+expect_refusal trim_bench_no_folder "no run folder given" [file join $root benches trim.tcl]
 set env(SIGNOFF_DIR) [file join $scratch empty]
-set status [catch {exec [info nameofexecutable] [file join $root benches trim.tcl]} output]
-report [expr {$status != 0 && [string match "*SIGNOFF_HEADER is not set*" $output]}] trim_bench_no_header "printed '$output'"
+expect_refusal trim_bench_no_header "SIGNOFF_HEADER is not set" [file join $root benches trim.tcl]
 unset env(SIGNOFF_DIR)
 array set env $saved
 

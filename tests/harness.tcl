@@ -33,10 +33,16 @@ proc expect_error {name script reason} {
     }
 }
 
-# Run a script as signoff does and return its status and output
-proc run_script {script folder} {
-    set status [catch {exec [info nameofexecutable] $script $folder} output]
-    return [list $status $output]
+# Run a script and expect output that matches a pattern
+proc expect_output {name pattern script args} {
+    set status [catch {exec [info nameofexecutable] $script {*}$args} output]
+    report [expr {$status == 0 && [string match $pattern $output]}] $name "printed '[join [split $output \n] {, }]'"
+}
+
+# Run a script and expect it to stop with a reason
+proc expect_refusal {name reason script args} {
+    set status [catch {exec [info nameofexecutable] $script {*}$args} output]
+    report [expr {$status != 0 && [string first $reason $output] >= 0}] $name "printed '$output'"
 }
 
 # Write columns over one time axis as ngspice's wrdata does

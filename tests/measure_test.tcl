@@ -122,8 +122,7 @@ expect_error params_missing {wave::params [file join $cases timing_no_frames.txt
 expect_error params_garbled {wave::params [file join $cases timing_garbled.txt] {period start frames}} "garbled line"
 
 # Run a figure script on a folder with nothing in it
-set status [catch {exec [info nameofexecutable] [file join $root benches post step.tcl] [file join $scratch empty]} output]
-report [expr {$status != 0 && [string match "*cannot read*" $output]}] script_empty_folder "printed '$output'"
+expect_refusal script_empty_folder "cannot read" [file join $root benches post step.tcl] [file join $scratch empty]
 
 # Run a figure script on a folder with a known step
 set wave [step_wave $flips $coefficients 1]
@@ -131,7 +130,6 @@ write_columns [file join $scratch known step_wave.txt] [dict get $wave time] [di
 set channel [open [file join $scratch known step_timing.txt] w]
 puts $channel "period $period\nfirst_sample [expr {$start - 2e-9}]\nsamples 25"
 close $channel
-set status [catch {exec [info nameofexecutable] [file join $root benches post step.tcl] [file join $scratch known]} output]
-report [expr {$status == 0 && [regexp {^shape_error_pct = 0\.00} $output]}] script_known_step "printed '$output'"
+expect_output script_known_step "shape_error_pct = 0.00*" [file join $root benches post step.tcl] [file join $scratch known]
 
 finish measure

@@ -147,21 +147,19 @@ expect_error clock_timing_garbled {wave::params [file join $cases clock_timing_g
 set folder [file join $scratch clock]
 write_columns [file join $folder clock_gen_wave.txt] [dict get $wave time] [dict get $wave values]
 write_params [file join $folder clock_gen_timing.txt] $clock_params
-lassign [run_script [file join $root benches post clock_gen.tcl] $folder] status output
-report [expr {$status == 0 && [string match "*gap_ns = 1.2000*gap_ns = 1.0000" $output]}] clock_script_known "printed '[join [split $output \n] {, }]'"
+set script [file join $root benches post clock_gen.tcl]
+expect_output clock_script_known "*gap_ns = 1.2000*gap_ns = 1.0000" $script $folder
 foreach {name file reason} {
     clock_script_garbled_wave clock_wave_garbled.txt "not a number"
     clock_script_no_stop clock_timing_no_stop.txt "gives no stop"
 } {
     set target [expr {[string match *wave* $file] ? "clock_gen_wave.txt" : "clock_gen_timing.txt"}]
     file copy -force [file join $cases $file] [file join $folder $target]
-    lassign [run_script [file join $root benches post clock_gen.tcl] $folder] status output
-    report [expr {$status != 0 && [string first $reason $output] >= 0}] $name "printed '$output'"
+    expect_refusal $name $reason $script $folder
     write_columns [file join $folder clock_gen_wave.txt] [dict get $wave time] [dict get $wave values]
     write_params [file join $folder clock_gen_timing.txt] $clock_params
 }
-lassign [run_script [file join $root benches post clock_gen.tcl] [file join $scratch empty]] status output
-report [expr {$status != 0 && [string match "*cannot read*" $output]}] clock_script_empty_folder "printed '$output'"
+expect_refusal clock_script_empty_folder "cannot read" $script [file join $scratch empty]
 
 # Delay line timing and pattern
 set vdd 1.8
@@ -334,20 +332,18 @@ set folder [file join $scratch line]
 set wave [line_wave flips 5 n3 {4 0.003} levels [lreplace $levels 4 4 1.35]]
 write_columns [file join $folder delay_line_wave.txt] [dict get $wave time] [dict get $wave values]
 write_params [file join $folder delay_line_timing.txt] $line_params
-lassign [run_script [file join $root benches post delay_line.tcl] $folder] status output
-report [expr {$status == 0 && [string match "*errors = 1*droop_mv = 3.0000*cross_v = 1.3500" $output]}] line_script_known "printed '[join [split $output \n] {, }]'"
+set script [file join $root benches post delay_line.tcl]
+expect_output line_script_known "*errors = 1*droop_mv = 3.0000*cross_v = 1.3500" $script $folder
 foreach {name file reason} {
     line_script_garbled_wave line_wave_garbled.txt "not a number"
     line_script_no_settle line_timing_no_settle.txt "gives no settle"
 } {
     set target [expr {[string match *wave* $file] ? "delay_line_wave.txt" : "delay_line_timing.txt"}]
     file copy -force [file join $cases $file] [file join $folder $target]
-    lassign [run_script [file join $root benches post delay_line.tcl] $folder] status output
-    report [expr {$status != 0 && [string first $reason $output] >= 0}] $name "printed '$output'"
+    expect_refusal $name $reason $script $folder
     write_columns [file join $folder delay_line_wave.txt] [dict get $wave time] [dict get $wave values]
     write_params [file join $folder delay_line_timing.txt] $line_params
 }
-lassign [run_script [file join $root benches post delay_line.tcl] [file join $scratch empty]] status output
-report [expr {$status != 0 && [string match "*cannot read*" $output]}] line_script_empty_folder "printed '$output'"
+expect_refusal line_script_empty_folder "cannot read" $script [file join $scratch empty]
 
 finish timing_figures

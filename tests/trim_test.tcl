@@ -63,11 +63,8 @@ foreach {name reason} $expected_errors {
 
 # Run the command itself once each way
 set script [file join $root trim trim.tcl]
-set status [catch {exec [info nameofexecutable] $script [file join $cases nominal.txt]} output]
-report [expr {$status == 0 && [string trim $output] eq "64"}] command_nominal "printed '$output'"
-set status [catch {exec [info nameofexecutable] $script [file join $cases negative_swing.txt]} output]
-report [expr {$status != 0 && [string match "*not positive*" $output]}] command_negative_swing "printed '$output'"
-set status [catch {exec [info nameofexecutable] $script} output]
-report [expr {$status != 0 && [string match "*usage*" $output]}] command_no_argument "printed '$output'"
+expect_output command_nominal "64" $script [file join $cases nominal.txt]
+expect_refusal command_negative_swing "not positive" $script [file join $cases negative_swing.txt]
+expect_refusal command_no_argument "usage" $script
 
 finish trim
