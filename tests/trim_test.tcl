@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root trim trim.tcl]
 set cases [file join $root tests cases trim]
 
-# Codes worked out by hand from round((251 + code) * swing / 0.8 - 251)
+# Expected codes, round((251 + code) * swing / 0.8 - 251) of each case's readings
 set expected_codes {
     nominal                  64
     high_6pct                84

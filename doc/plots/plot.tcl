@@ -64,7 +64,8 @@ puts $channel [string map [list @OUT@ $output @STEP@ [format %.3f $error]] {
 set terminal pngcairo size 640,400 font "Sans,10"
 set grid
 set key bottom right
-set label "drawn by make plots (doc/plots/plot.tcl)" at screen 0.99, 0.02 right font ",7"
+set bmargin 5
+set label "drawn by make plots (doc/plots/plot.tcl)" at screen 0.99, 0.025 right font ",7"
 
 set output "@OUT@/step.png"
 set title "Step response at tt, 1.8 V, 25 C (shape error @STEP@ %FS)"
