@@ -4,14 +4,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff
 
-.PHONY: sim test unit signoff plots clean tools
+.PHONY: sim test unit signoff plots clean tools layout layout-plot extract crossings
 
 # Check the machine and install the Debian packages that the runs use
 tools:
 	tools/packages.sh tcl -- ngspice signoff magic netgen klayout
 
 # Run the whole macro at typical
-sim: tools
+sim: tools extract
 	$(SIGNOFF) sim signoff/firdac.toml step --corner tt
 	$(SIGNOFF) sim signoff/firdac.toml codes --corner tt
 
@@ -23,12 +23,20 @@ unit: tools
 	tclsh tests/measure_test.tcl
 	tclsh tests/dc_figures_test.tcl
 	tclsh tests/timing_figures_test.tcl
+	tclsh tests/merge_test.tcl
 
-signoff:
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+# Run the configurations side by side, each printing its report when it ends
+# The core's netlist match takes minutes in each run, so running them one after the
+# other would double the wall time.
+RUNS_OF_CONFIGS := $(CONFIGS:signoff/%.toml=run-%)
+.PHONY: $(RUNS_OF_CONFIGS)
+
+signoff: extract
+	@$(MAKE) --no-print-directory -j --output-sync=target $(RUNS_OF_CONFIGS)
+
+$(RUNS_OF_CONFIGS): run-%:
+	@echo "signoff run signoff/$*.toml"
+	$(SIGNOFF) run signoff/$*.toml
 
 # Draw the datasheet's curves from a typical run
 plots: sim
@@ -37,3 +45,52 @@ plots: sim
 
 clean:
 	rm -rf build
+
+
+# Extract the drawn core and merge its fingers into units and folded devices
+extract: layout
+	$(SIGNOFF) extract -D merged= signoff/dac_core.toml dac_core
+	@mkdir -p build/merged
+	tclsh layout/merge.tcl build/extracted/dac_core.spice build/merged/dac_core.spice
+
+# Crossed corners, outside CI
+CROSSINGS := ss_cold_high ss_hot ff_hot_low ff_cold_high ss_cold_rclow ff_hot_rchigh sf_cold fs_cold
+CROSSING_BENCHES := step noise trim_sweep delay_line trim_switch taps clock_gen trim
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
+
+
+# Run every short bench once at each crossed corner, keeping every log
+# The reach rows hold about the typical part only, so their misses here are listed and pass.
+crossings: $(CROSSING_LOGS)
+	@echo "Rows missed or not measured at the crossed corners"
+	@grep -H -e ", missed" -e ", not measured" $(CROSSING_LOGS) || echo "none"
+	@! grep -h -e ", missed" -e ", not measured" $(CROSSING_LOGS) | grep -qv "^row trim_reach_"
+
+# Give each run its own folder, so corners of one bench can run at once
+# signoff exits 1 on a missed row as well, so only a run that printed no figure stops here.
+$(CROSSING_LOGS): | extract
+
+build/crossings/%.log: benches/crossings.toml
+	@mkdir -p $(@D)
+	@echo "signoff sim $(*D) --corner $(*F)"
+	@$(SIGNOFF) sim benches/crossings.toml $(*D) --corner $(*F) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	@grep -Eq "^$(*D) [^:]*: [a-z0-9_]+=[-0-9.]" $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+# Read the trim at 1.8 V and 25 C, as production does
+build/crossings/trim/%.log: benches/crossings.toml
+	@mkdir -p $(@D)
+	@echo "signoff sim trim --corner $* at 1.8 V, 25 C"
+	@$(SIGNOFF) sim benches/crossings.toml trim --corner $* --samples 0 -j 1 --at vdd=1.8 --at temp=25 --out build/crossings/trim/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	@grep -Eq "^trim [^:]*: [a-z0-9_]+=[-0-9.]" $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+
+# Draw the matched core
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_core.tcl
+
+# Draw the picture of the drawn core
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/layout.py build/layout/dac_core.gds doc/plots/layout.png

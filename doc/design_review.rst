@@ -67,3 +67,43 @@ The architecture was reviewed before design work started, against the specificat
      - serious
      - The loads are drawn about 1.4% under 2 kOhm so that a typical part needs about 314 units and the span reaches 20% both ways about 800 mV.
      - ``trim_sweep`` (project rows trim_reach_low and trim_reach_high at tt) and trim procedure tests ``part_high_20pct`` and ``part_low_20pct``
+
+Layout, extraction and model
+----------------------------
+
+The layout, extraction and model parts of the plan were reviewed once more against the specification, the plan, the first-cut netlists and the sign-off tool's manual, with throwaway Magic layouts and two short transients to measure the cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Magic writes every finger as its own device. Merging only the mirror units leaves 1020 switch fingers and 112 pass-pfet fingers as single lines, and a whole-macro transient with the 40 switch lines split took 2.8 times as long (22.8 s against 8.2 s), which puts the residue's 30 samples past the CI budget. With the layout key alone, signoff simulates the flat netlist of about 10,600 devices.
+     - serious
+     - The merged extraction also folds every set of identical parallel devices into one line with m and mult, and dac_core gets both its layout and its extracted key.
+     - ``tests/merge_test.tcl``, and the CPU time of every bench on the extracted core in the design notes
+   * - L2
+     - Trim units spread through rows whose poly strips are the gate line cannot get gates of their own, because a side contact to a cut strip needs about 0.75 um of diffusion gap where the unit pitch leaves 0.3 to 0.5 um. Dummies gated by vss inside those rows have the same problem.
+     - serious
+     - The trim units sit in rows of their own, symmetric about the centre, with the poly cut per bit group and contacted at the group ends. Dummies take whole rows or sit on the gate-line strip with drain and source on vss, and the schematic shows them the same way.
+     - DRC and LVS of ``signoff/dac_core.toml``, ``trim_sweep`` on the extracted core
+   * - L3
+     - Once dac_core simulates its extraction, a planted fault that patches ``analog/dac_core.spice`` changes nothing that is simulated and breaks the match with the extraction, so it is no catch.
+     - serious
+     - The crossed-taps fault is planted in the top level, which stays schematic.
+     - the fault entry of ``signoff/firdac.toml`` (step_typical)
+   * - L4
+     - The model reads its tap currents, trim law and load from block runs of the same netlist, so a fault inside dac_core or load moves the model with the transistors.
+     - serious
+     - The model fault is planted where the block runs do not look, at the pins of the core in the top level.
+     - listed in ``signoff/pending`` until the model is built
+   * - L5
+     - Benches probe xdut.drain1 to drain20 and drive xdut.gate6, and Magic names unlabelled nets like a_129_n42#, so the headroom and gate-switch rows could not run on the extraction.
+     - moderate
+     - The layout labels drain1 to drain20 and gate0 to gate6, and the merge keeps every labelled name.
+     - ``trim_switch`` on the extracted core

@@ -50,21 +50,31 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` on t
 
 ## Running it
 
-You need a machine with ngspice, Tcl 8.6 with tcllib, GNU make, the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`.
+You need a machine with ngspice, Magic, Netgen, KLayout, GNU make, the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Both commands below first run `tools/packages.sh`, which installs the Debian packages they use (tcl) when you are root, or stops with the `apt-get install` line to run, and stops when one of the tools above is missing.
 
-Run the whole macro at typical (the step response and the nine settled duty codes, about 7 minutes of one core):
+Run the whole macro at typical (the core is drawn and extracted first, then the step response and the nine settled duty codes run on it, about 16 minutes in all):
 
 ```
 make sim
 ```
 
-Run the tests of the trim procedure and of the bench figure scripts, then `signoff run` on every configuration in `signoff/`:
+Run the tests of the project's own scripts, draw and extract the core, then run `signoff run` on every configuration in `signoff/`, side by side:
 
 ```
 make test
 ```
 
-`make plots` runs the typical benches again and draws `doc/plots/step.png` and `doc/plots/codes.png` with gnuplot (Debian package `gnuplot-nox`). The PNGs in the repository were drawn that way.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core into build/layout/dac_core.gds with layout/dac_core.tcl |
+| `make extract` | extracts the drawn core with `signoff extract` and merges its fingers into build/merged/dac_core.spice with layout/merge.tcl |
+| `make plots` | runs the typical benches again and draws doc/plots/step.png and doc/plots/codes.png with gnuplot (Debian package gnuplot-nox) |
+| `make layout-plot` | draws doc/plots/layout.png from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
+| `make -j3 crossings` | runs the short benches at the crossed corners of benches/crossings.toml, outside CI |
+
+The PNGs in the repository were drawn by these targets.
 
 ## Ports
 
@@ -94,8 +104,10 @@ zeros -0.3995
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block: clock_gen, delay_stage, delay_line, dac_core, load and the top level firdac |
-| benches/ | ngspice decks, the trim command bench, and the Tcl figure scripts in benches/post/ |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| layout/ | the Magic script that draws dac_core and the merge of its extracted netlist |
+| benches/ | ngspice decks, the trim command bench, the Tcl figure scripts in benches/post/, and the crossed corners |
+| signoff/ | the macro's configuration with the copy of the locked limits, the drawn core's configuration, and the pending list |
 | trim/ | the production trim procedure |
-| tests/ | tests of the trim procedure and of the figure scripts, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| tests/ | tests of the trim procedure, the figure scripts and the merge, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| tools/ | the machine check that the make targets run first |
 | doc/ | design review, design notes and plots |

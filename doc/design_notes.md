@@ -8,7 +8,7 @@ Each entry is a design failure met while the first cut of the macro was built at
 
 **Junction areas in the wrong unit.** The kit sets `.option scale=1.0u`, so `ad=0.145p` on a device was read as 0.145e-24 m2 and the junctions of the core were missing. Areas and perimeters are now written in um2 and um without a suffix, as in the other blocks.
 
-**Trim gate switch.** With the gate line at 0.89 V at ss_cold, an nfet-only switch measured 16 kOhm and a pfet with its well on vdd 12 kOhm, against 1 kOhm. The switch is now a 128 um pfet (16 x 8 um) with its well on the gate line beside an 8 um nfet, 561 Ohm at ss_cold (trim_switch bench). The layout needs that separate n-well.
+**Trim gate switch.** With the gate line at 0.89 V at ss_cold, an nfet-only switch measured 16 kOhm and a pfet with its well on vdd 12 kOhm, against 1 kOhm. The switch became a 128 um pfet (16 x 8 um) with its well on the gate line beside an 8 um nfet, 561 Ohm at ss_cold (trim_switch bench). It was widened again to 256 um after the crossed corners (see below). The layout gives these pfets their own n-well.
 
 **Slow DC solves in the trim sweep.** Every operating point of the core fell back to gmin stepping, about 240 iterations, and the 256 solves took 48 to 58 s. The plain Newton attempt is skipped with `option noopiter`, which gave 36 s and the same figures. The cause was not found; transients of the core take about 2 iterations a step and are not affected.
 
@@ -37,6 +37,33 @@ Each entry is a design failure met while the first cut of the macro was built at
 ## Whole macro
 
 **Transient step forced to 0.5 ns.** ngspice caps the internal step at the print step when no maximum is given, so the step bench took 2.5 min. A maximum step of 10 ns gave the same samples in 1.5 min, and `.option klu` cut another quarter. The noise bench keeps the default solver, because KLU breaks `.noise`.
+
+## Crossed corners
+
+Every block's short benches were run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, with `make -j3 crossings` (benches/crossings.toml, no mismatch samples). That run is outside CI. The corners were ss_cold_high (ss, 1.98 V, 0 C), ss_hot (ss, 1.62 V, 85 C), ff_hot_low (ff, 1.62 V, 85 C), ff_cold_high (ff, 1.98 V, 0 C), ss_cold_rclow (ss, 1.62 V, 0 C, resistors and capacitors low), ff_hot_rchigh (ff, 1.98 V, 85 C, resistors and capacitors high), sf_cold (sf, 1.62 V, 0 C) and fs_cold (fs, 1.62 V, 0 C), with typical passives where none are named. The 64 runs took 7.9 min on three cores and 23 CPU-min. The figures below come from that run on the schematic, before the trim gate switches were widened.
+
+| Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_cold_rclow | ff_hot_rchigh | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| step shape error (%FS) | at most 0.5 | 0.0002 | 0.0003 | 0.0004 | 0.0003 | 0.0005 | 0.0003 | 0.0003 | 0.0003 |
+| clock gap, least (ns) | 0.5 to 3 | 0.960 | 1.877 | 1.306 | 0.712 | 1.827 | 0.824 | 1.626 | 1.459 |
+| clock gap, greatest (ns) | 0.5 to 3 | 1.010 | 1.944 | 1.363 | 0.737 | 1.834 | 0.869 | 1.649 | 1.506 |
+| delay line bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| dynamic droop (mV) | at most 50 | 2.10 | 1.38 | 4.91 | 0.73 | 1.16 | 5.46 | 1.83 | 0.88 |
+| MSB trim gate switch (Ohm) | at most 1000 | 218.7 | 148.4 | 112.2 | 100.7 | 561.3 | 78.5 | **1173.9** | 168.1 |
+| lowest tail drain (V) | at least 0.6 | 1.090 | 0.814 | 0.882 | 1.156 | 0.774 | 1.197 | 0.858 | 0.756 |
+| lowest switch Vds (V) | at least 0.3 | 0.497 | 0.396 | 0.324 | 0.427 | 0.511 | 0.312 | 0.367 | 0.470 |
+| trim range (%) | at least 20 | 20.170 | 20.175 | 20.168 | 20.157 | 20.178 | 20.159 | 20.171 | 20.176 |
+| trim step (%) | at most 0.4 | 0.39795 | 0.39785 | 0.39782 | 0.39772 | 0.39809 | 0.39765 | 0.39798 | 0.39807 |
+| dynamic range (dB) | at least 90 | 95.71 | 95.15 | 94.84 | 95.39 | 97.05 | 93.74 | 95.54 | 95.56 |
+| tap 1 current (uA) | | 1.1924 | 1.1912 | 1.1918 | 1.1936 | 1.1908 | 1.1936 | 1.1916 | 1.1905 |
+| trimmed full scale at 1.8 V, 25 C (%) | -0.5 to 0.5 | 0.031 | 0.031 | -0.077 | -0.077 | 0.088 | 0.082 | -0.149 | 0.091 |
+| untrimmed full scale at 1.8 V, 25 C (%) | | -0.60 | -0.60 | 0.24 | 0.24 | -15.15 | 14.04 | -0.15 | -0.23 |
+
+The reach rows hold about the typical part only, and the mismatch rows need samples, so neither is judged at a crossing. clock_gen and the delay line contain no kit resistor or capacitor, so ss_cold_rclow and ff_hot_rchigh repeat their ss_cold and ff_hot figures. The switch Vds at ff_hot_rchigh keeps only 12 mV of margin, because the high resistors drop the most there while the fast switches need the least Vgs.
+
+**Trim gate switch at sf_cold.** The MSB unit's gate switch measured 1174 Ohm against its 1000 Ohm limit. The mirror nfets are fast and the pass pfet is slow at this corner, so the gate line sits at 0.816 V (0.889 V at ss_cold) and the pfet has only about 0.82 V of gate drive. Measured alone, the pfet half gave 2416 Ohm and the nfet half 2281 Ohm. Every pass pfet was widened from 16 to 32 fingers of 8 um, which gave 792 Ohm at sf_cold and 282 Ohm at ss_cold_rclow in the same decks, and `signoff sim signoff/firdac.toml trim_switch --corner ss_cold` gave 282 Ohm on the schematic. The core's configuration (signoff/dac_core.toml) now holds trim_gate_switch at sf_cold besides its three locked corners.
+
+**Droop printed as not measured.** At a single cold corner the droop is about 1 mV, and signoff took the lone figure for one that lacks its unit's prefix. The delay-line bench lists droop_mv as printed in its unit.
 
 ## CPU time at typical
 
