@@ -19,6 +19,10 @@ set bus_pitch 0.46
 set bus_width 0.28
 set finger_pitch 0.79
 
+# Work in the output folder, where Magic keeps the unit cells that it saves
+file mkdir [file dirname $output]
+cd [file dirname $output]
+
 drc off
 undo disable
 snap internal
@@ -90,7 +94,7 @@ foreach {cell inner} [list mirror_unit {} dummy_unit $gaps] {
         rect ndc 0.315 [expr {$gap_y - 0.085}] 0.485 [expr {$gap_y + 0.085}]
         rect mcon 0.315 [expr {$gap_y - 0.085}] 0.485 [expr {$gap_y + 0.085}]
     }
-    save [file join [file dirname $output] $cell]
+    save $cell
 }
 
 # Seat the units for matching
@@ -773,6 +777,5 @@ foreach net [dict keys $tails] {
 puts "centroid offsets in um: [join $offsets {, }]"
 
 # Write the layout
-file mkdir [file dirname $output]
-gds write $output
+gds write [file tail $output]
 quit -noprompt
