@@ -1,4 +1,4 @@
-dac_core alone, all ones, code 64, current into outn
+dac_core alone, all ones, code 64, current into outn and the MSB gate switch
 
 * supplies and reference
 vsupply vdd 0 {vdd}
@@ -66,8 +66,12 @@ xdut tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 
 voutp outp 0 1.4
 voutn outn 0 1.4
 
+* test current into the MSB unit's gate
+itest vss xdut.gate6 0
+
 * saved nodes
-.save i(voutn) i(voutp)
+.save i(voutn) i(voutp) v(iref) v(xdut.gate6)
+.save v(xdut.drain1) v(xdut.drain2) v(xdut.drain3) v(xdut.drain4) v(xdut.drain5) v(xdut.drain6) v(xdut.drain7) v(xdut.drain8) v(xdut.drain9) v(xdut.drain10) v(xdut.drain11) v(xdut.drain12) v(xdut.drain13) v(xdut.drain14) v(xdut.drain15) v(xdut.drain16) v(xdut.drain17) v(xdut.drain18) v(xdut.drain19) v(xdut.drain20)
 
 .control
 set num_threads=1
@@ -90,6 +94,42 @@ if outp_ua > 1
   quit 1
 end
 print outn_ua
+
+* read the tail drains
+let drains = vector(20)
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let drains[$k - 1] = v(xdut.drain$k)
+end
+if vecmin(drains) <= 0
+  echo error: tail drains not read
+  quit 1
+end
+let offset = v(xdut.gate6) - v(iref)
+
+* MSB gate switch from 1 uA of test current
+let test_current = 1u
+set quiet = $curplot
+alter itest dc = $&test_current
+op
+strcmp failed $curplot $quiet
+if $failed eq 0
+  echo error: perturbed operating point failed
+  quit 1
+end
+set perturbed = $curplot
+setplot $quiet
+let perturbed_offset = 0
+let perturbed_offset = {$perturbed}.v(xdut.gate6) - {$perturbed}.v(iref)
+
+* hand the readings to the figure script
+echo "test_current $&test_current" > trim_switch_readings.txt
+echo "offset $&offset" >> trim_switch_readings.txt
+echo "perturbed_offset $&perturbed_offset" >> trim_switch_readings.txt
+echo "outn 1.4" >> trim_switch_readings.txt
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let drain = drains[$k - 1]
+  echo "drain$k $&drain" >> trim_switch_readings.txt
+end
 quit 0
 .endc
 

@@ -38,6 +38,24 @@ Each entry is a design failure met while the first cut of the macro was built at
 
 **Transient step forced to 0.5 ns.** ngspice caps the internal step at the print step when no maximum is given, so the step bench took 2.5 min. A maximum step of 10 ns gave the same samples in 1.5 min, and `.option klu` cut another quarter. The noise bench keeps the default solver, because KLU breaks `.noise`.
 
+## Drawn core
+
+The core is drawn by layout/dac_core.tcl and signed off on its merged extraction (layout/merge.tcl). It is 404.7 um by 631.3 um (0.2555 mm2). Nine rows of 427 places hold, from the top, a dummy row, three tail rows, the trim row, three tail rows and a dummy row, with tie columns at the row ends and every 33 places. The trim row keeps its trim groups at the centre and tail units in its outer places. 887 dummy units close the array. The 20 switch pairs sit below the array in two banks of ten, and the trim switches and inverters at the left. The centroid offsets that the script prints are 0.19 to 0.29 um in x for every net and 4.3 um in y for most nets, because the trim row has a vss rail below it and its gate-bus channel above it.
+
+**LVS took 18 minutes.** The first floorplan had seven rows of 705 places and 1979 dummy units drawn as ordinary three-finger stacks. netgen compared 14,862 devices, 14,721 of them identical mirror fingers, and LVS took 1068 s in a whole `signoff run signoff/dac_core.toml`. netgen breaks the symmetry of every set of parallel units one unit at a time. On synthetic netlists of 250, 500 and 1000 three-finger units it took 0.9, 2.5 and 17 s, so its time grows about as the cube of the unit count, and neither the finger orientation nor the number of nets changed that. The dummies now have every diffusion contacted to vss, so each of their fingers is shorted and signoff's LVS drops it from both netlists, and the schematic writes them as shorted fingers. The floorplan was cut to nine rows of 427 places, with tail units in the trim row's outer places, which brought the dummies from 1979 to 887. LVS now compares 8,874 devices.
+
+**Latch-up tie distance.** Magic's full rules want every diffusion within 15 um of a tie (LU.2), and the inner diffusions of a 63 um stripe lie up to 31 um from the rails. The gaps between the fingers were widened to 1.2 um, and tie islands sit in those gaps in the tie columns.
+
+**Wider pass pfets.** With 32 fingers, parts of the pfets' p-diffusion lay more than 15 um from an n-tap (LU.3, 35 errors in Magic's rules). A second well tie at the far end of each pfet cleared them.
+
+**Switch row wider than the array.** All 20 pairs in one row came to about 530 um. They sit in two banks of ten, and the banks' output straps join on metal3.
+
+**Flat extraction too slow to simulate.** Magic's flat netlist of the first floorplan (15,895 device lines) was still solving the core's DC row after 7.5 min, and the trim_switch deck on it had not finished after 28 min. On the merged netlist the same deck took 2.5 s and gave the same readings. The merge recognises each three-finger unit and writes the units of one net as one instance with m and count, and folds every other set of identical parallel devices into one line with m and mult.
+
+**Capacitance on inner nets.** Magic writes capacitors of a few aF on the inner nets of units where wiring crosses a finger gap. The merge moves each to its unit's source, because the two lower fingers hold the inner nets within about 0.13 V of it, and drops those that then close on one net. On the core that moved 94.6 fF and dropped 89.3 fF of 18,952 fF (`make extract`).
+
+**Unit cells written into the project root.** Magic saves the unit cells into its working folder, so the first script left .mag files beside the Makefile, and saving them under a path broke the cells that followed. The script now works inside build/layout.
+
 ## Crossed corners
 
 Every block's short benches were run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, with `make -j3 crossings` (benches/crossings.toml, no mismatch samples). That run is outside CI. The corners were ss_cold_high (ss, 1.98 V, 0 C), ss_hot (ss, 1.62 V, 85 C), ff_hot_low (ff, 1.62 V, 85 C), ff_cold_high (ff, 1.98 V, 0 C), ss_cold_rclow (ss, 1.62 V, 0 C, resistors and capacitors low), ff_hot_rchigh (ff, 1.98 V, 85 C, resistors and capacitors high), sf_cold (sf, 1.62 V, 0 C) and fs_cold (fs, 1.62 V, 0 C), with typical passives where none are named. The 64 runs took 7.9 min on three cores and 23 CPU-min. The figures below come from that run on the schematic, before the trim gate switches were widened.
