@@ -12,8 +12,7 @@ tools:
 
 # Run the whole macro at typical
 sim: tools extract
-	$(SIGNOFF) sim signoff/firdac.toml step --corner tt
-	$(SIGNOFF) sim signoff/firdac.toml codes --corner tt
+	$(SIGNOFF) sim signoff/firdac.toml step codes --corner tt --out $(RUNS)/firdac.sim
 
 # Run the tests of the project's own code, then every configuration
 test: unit signoff
@@ -41,7 +40,7 @@ $(RUNS_OF_CONFIGS): run-%:
 # Draw the datasheet's curves from a typical run
 plots: sim
 	tools/packages.sh gnuplot-nox --
-	tclsh doc/plots/plot.tcl $(RUNS)/firdac.sim.step/spec/step/tt $(RUNS)/firdac.sim.codes/spec/codes/tt doc/plots
+	tclsh doc/plots/plot.tcl $(RUNS)/firdac.sim/spec/step/tt $(RUNS)/firdac.sim/spec/codes/tt doc/plots
 
 clean:
 	rm -rf build

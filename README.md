@@ -20,39 +20,41 @@ The coefficients are the three-fold convolution of an 8-tap moving average with 
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` on the schematic at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. No layout is drawn yet, so no figure comes from an extracted netlist, and the model row has no figure because the model is not built yet. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated.
+The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every row simulates the drawn core from its merged extraction (build/merged/dac_core.spice), with the clock generator, the delay line and the loads from their schematics, which are not drawn. signoff words each status "on the schematic" because of those undrawn blocks. The model row has no figure because the model is not built yet. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Step response, largest error against the running sum of the coefficients, typical | at most 0.5 | 0.0003 | %FS | tt | 0.0003 | 0.0003 | met on the schematic |
-| Step response, largest error against the running sum of the coefficients | at most 0.5 | 0.0006 | %FS | ss_cold | 0.0002 | 0.0006 | met on the schematic |
-| Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.0382 | %FS | tt | 0.0382 | 0.0382 | met on the schematic |
-| Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.0534 | %FS | ss_cold | 0.0197 | 0.0534 | met on the schematic |
-| Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 242.58 | uA | tt | 242.58 | 242.58 | met on the schematic |
-| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -53.546 | dBFS | tt sample 20 | -55.323 | -53.546 | met on the schematic |
-| Sigma over mean of the smallest coefficient's tail current | at most 0.05 | 0.0013996 |  | tt, sigma/mean of 30 samples | 0.0013996 | 0.0013996 | met on the schematic |
-| Full-scale swing after trim against 800 mV, 1.8 V, 25 C | at least -0.5, at most 0.5 | -0.1912 | % | ff_hot temp=25 vdd=1.8 | -0.1912 | 0.1297 | met on the schematic |
-| Full-scale swing after trim against 800 mV, at the supply limits, 25 C | at least -1, at most 1 | -0.265 | % | ff_hot temp=25 vdd=1.62 | -0.265 | 0.1953 | met on the schematic |
-| Full-scale swing before trim (default code) against 800 mV, 1.8 V, 25 C | no limit | -0.188 | % | tt temp=25 vdd=1.8 | -14.432 | 13.08 | measured on the schematic (stretch) |
-| Trimmed full-scale swing at 0 C and 85 C against its value at 25 C | at least -1, at most 1 | 3.2645 | % | ss_cold temp=85 vdd=1.8 | -1.1162 | 3.2645 | missed on the schematic (stretch) |
+| Step response, largest error against the running sum of the coefficients, typical | at most 0.5 | 0.0009 | %FS | tt | 0.0009 | 0.0009 | met on the schematic |
+| Step response, largest error against the running sum of the coefficients | at most 0.5 | 0.0017 | %FS | ss_cold | 0.0008 | 0.0017 | met on the schematic |
+| Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.0521 | %FS | tt | 0.0521 | 0.0521 | met on the schematic |
+| Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.0695 | %FS | ss_cold | 0.031 | 0.0695 | met on the schematic |
+| Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 243.67 | uA | tt | 243.67 | 243.67 | met on the schematic |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -53.361 | dBFS | tt sample 4 | -55.527 | -53.361 | met on the schematic |
+| Sigma over mean of the smallest coefficient's tail current | at most 0.05 | 0.0015648 |  | tt, sigma/mean of 30 samples | 0.0015648 | 0.0015648 | met on the schematic |
+| Full-scale swing after trim against 800 mV, 1.8 V, 25 C | at least -0.5, at most 0.5 | -0.1915 | % | ff_hot temp=25 vdd=1.8 | -0.1915 | 0.1297 | met on the schematic |
+| Full-scale swing after trim against 800 mV, at the supply limits, 25 C | at least -1, at most 1 | -0.2653 | % | ff_hot temp=25 vdd=1.62 | -0.2653 | 0.195 | met on the schematic |
+| Full-scale swing before trim (default code) against 800 mV, 1.8 V, 25 C | no limit | -0.1883 | % | tt temp=25 vdd=1.8 | -14.432 | 13.08 | measured on the schematic (stretch) |
+| Trimmed full-scale swing at 0 C and 85 C against its value at 25 C | at least -1, at most 1 | 3.2645 | % | ss_cold temp=85 vdd=1.8 | -1.1165 | 3.2645 | missed on the schematic (stretch) |
 | Trim range, half the span between codes 0 and 127 over its middle | at least 20 | 20.159 | % | ff_hot | 20.159 | 20.177 | met on the schematic |
-| Largest full-scale change between adjacent trim codes | at most 0.4 | 0.39808 | % | ss_cold | 0.39766 | 0.39808 | met on the schematic |
-| Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | at least 90 | 94.625 | dB | ss_cold | 94.625 | 96.158 | met on the schematic |
+| Largest full-scale change between adjacent trim codes | at most 0.4 | 0.39802 | % | ss_cold | 0.39771 | 0.39802 | met on the schematic |
+| Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | at least 90 | 94.752 | dB | ss_cold | 94.752 | 96.299 | met on the schematic |
 | Real-number model against the transistors, nine settled codes | at most 0.2 |  | %FS |  |  |  | not measured |
 | Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | at least 0.5, at most 3 | 0.8242 | ns | ff_hot | 0.8242 | 1.834 | met on the schematic |
 | Bits at taps 1 and 20 that differ from the delayed input | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Droop of a stored dynamic node over half a clock | at most 50 | 5.4578 | mV | ff_hot | 1.1633 | 5.4578 | met on the schematic |
-| On-resistance of the MSB trim unit's gate switch | at most 1000 | 561.32 | Ohm | ss_cold | 78.51 | 561.32 | met on the schematic |
+| On-resistance of the MSB trim unit's gate switch | at most 1000 | 282.37 | Ohm | ss_cold | 47.607 | 282.37 | met on the schematic |
 | Lowest tail drain voltage, all ones, code 64 | at least 0.6 | 0.77267 | V | ss_cold | 0.77267 | 1.198 | met on the schematic |
-| Lowest Vds of a conducting switch, all ones, code 64 | at least 0.3 | 0.40032 | V | ss_cold | 0.40032 | 0.42833 | met on the schematic |
+| Lowest Vds of a conducting switch, all ones, code 64 | at least 0.3 | 0.40033 | V | ss_cold | 0.40033 | 0.42833 | met on the schematic |
 | Lowest part, below 800 mV, that code 0 still trims | at least 20 | 20.148 | % | tt | 20.148 | 20.148 | met on the schematic |
 | Highest part, above 800 mV, that code 127 still trims | at least 20 | 20.201 | % | tt | 20.201 | 20.201 | met on the schematic |
+
+The drawn core has a configuration of its own, signoff/dac_core.toml, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS and the extraction of dac_core, and holds the core alone at tt, ss_cold, ff_hot and sf_cold (sf, 1.62 V, 0 C) to two rows of the design's own: the all-ones current into outn at code 64 (190 to 215 uA) and the MSB trim gate switch (at most 1000 Ohm). The core is 404.7 um by 631.3 um (0.2555 mm2), drawn in doc/plots/layout.png.
 
 ## Running it
 
 You need a machine with ngspice, Magic, Netgen, KLayout, GNU make, the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Both commands below first run `tools/packages.sh`, which installs the Debian packages they use (tcl) when you are root, or stops with the `apt-get install` line to run, and stops when one of the tools above is missing.
 
-Run the whole macro at typical (the core is drawn and extracted first, then the step response and the nine settled duty codes run on it, about 16 minutes in all):
+Run the whole macro at typical (the core is drawn and extracted first, then the step response and the nine settled duty codes run on it in one `signoff sim`, about 25 minutes in all, most of it the netlist matches of the core):
 
 ```
 make sim
