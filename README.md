@@ -54,7 +54,7 @@ The drawn core has a configuration of its own, signoff/dac_core.toml, which runs
 
 You need a machine with ngspice, Magic, Netgen, KLayout, GNU make, the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Both commands below first run `tools/packages.sh`, which installs the Debian packages they use (tcl) when you are root, or stops with the `apt-get install` line to run, and stops when one of the tools above is missing.
 
-Run the whole macro at typical (the core is drawn and extracted first, then the step response and the nine settled duty codes run on it in one `signoff sim`, about 25 minutes in all, most of it the netlist matches of the core):
+Run the whole macro at typical (the core is drawn and extracted first, then the step response and the nine settled duty codes run on it in one `signoff sim`, about 23 minutes in all on one core, most of it the netlist matches of the core):
 
 ```
 make sim

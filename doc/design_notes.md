@@ -42,6 +42,8 @@ Each entry is a design failure met while the first cut of the macro was built at
 
 The core is drawn by layout/dac_core.tcl and signed off on its merged extraction (layout/merge.tcl). It is 404.7 um by 631.3 um (0.2555 mm2). Nine rows of 427 places hold, from the top, a dummy row, three tail rows, the trim row, three tail rows and a dummy row, with tie columns at the row ends and every 33 places. The trim row keeps its trim groups at the centre and tail units in its outer places. 887 dummy units close the array. The 20 switch pairs sit below the array in two banks of ten, and the trim switches and inverters at the left. The centroid offsets that the script prints are 0.19 to 0.29 um in x for every net and 4.3 um in y for most nets, because the trim row has a vss rail below it and its gate-bus channel above it.
 
+**Two-tap trial.** Before the full array, the same script drew a small array with its tap table replaced (taps 1 and 2 at two units per coefficient unit, five M_ref units, two trim bits) against a small schematic of the same form. `signoff extract` took 2.4 s and kept drain1, drain2, gate0 and gate1, and DRC and LVS passed (8 s and 2 s). The step bench was then timed on the whole extracted core instead of the trial (78 s at tt against 60 s on the schematic, see CPU time).
+
 **LVS took 18 minutes.** The first floorplan had seven rows of 705 places and 1979 dummy units drawn as ordinary three-finger stacks. netgen compared 14,862 devices, 14,721 of them identical mirror fingers, and LVS took 1068 s in a whole `signoff run signoff/dac_core.toml`. netgen breaks the symmetry of every set of parallel units one unit at a time. On synthetic netlists of 250, 500 and 1000 three-finger units it took 0.9, 2.5 and 17 s, so its time grows about as the cube of the unit count, and neither the finger orientation nor the number of nets changed that. The dummies now have every diffusion contacted to vss, so each of their fingers is shorted and signoff's LVS drops it from both netlists, and the schematic writes them as shorted fingers. The floorplan was cut to nine rows of 427 places, with tail units in the trim row's outer places, which brought the dummies from 1979 to 887. LVS now compares 8,874 devices.
 
 **Latch-up tie distance.** Magic's full rules want every diffusion within 15 um of a tie (LU.2), and the inner diffusions of a 63 um stripe lie up to 31 um from the rails. The gaps between the fingers were widened to 1.2 um, and tie islands sit in those gaps in the tie columns.
@@ -83,21 +85,36 @@ The reach rows hold about the typical part only, and the mismatch rows need samp
 
 **Droop printed as not measured.** At a single cold corner the droop is about 1 mV, and signoff took the lone figure for one that lacks its unit's prefix. The delay-line bench lists droop_mv as printed in its unit.
 
-## CPU time at typical
+## CPU time
 
-Each figure is the time of one single-threaded ngspice run of the bench at tt through `signoff sim`, on an 8-core machine that was running other simulations at the same time, so the figures are upper bounds within about 20%.
+The schematic column is from single-threaded `signoff sim` runs of the first cut at tt, on a machine busy with other simulations, so those figures are upper bounds within about 20%. The extracted column is from the whole `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone of the layout commit, where every bench ran on the merged extraction of the core, each run on one thread with the other runs and the core's own configuration beside it. It is the wall time of each run, worst corner where a bench runs at several.
 
-| Bench | CPU time | Budget |
+| Bench | Schematic | Extracted core | Budget |
+|---|---|---|---|
+| step | 60 s | 78 s | 2 min |
+| codes | 366 s | 465 s | 9 min |
+| residue | 70 s a sample | 80 s a sample, 96 s at most | 1.5 min a sample |
+| taps | 2.7 s a sample | 1.5 s a sample | 20 s a sample |
+| trim | 3.8 s a supply and temperature point | 3 s a point, 4 s at most | 1 min |
+| trim_sweep | 36 s | 41 s | 1 min |
+| noise | 3.4 s | 2 s | 30 s |
+| trim_switch | 2.6 s | 1 s | |
+| clock_gen | 12 s | 11 s | |
+| delay_line | 57 s | 37 s | |
+
+The drawn core costs more in the checks around the benches than in the benches. Each netlist match of the core against its schematic takes netgen 4.5 to 6.5 min on one thread, because the 2928 units in parallel sets are symmetries that it breaks one at a time (see Drawn core), and the other steps take seconds to a minute.
+
+| Step | Time | Where |
 |---|---|---|
-| step | 60 s | 2 min |
-| codes | 366 s | 9 min |
-| residue | 70 s a sample | 1.5 min a sample |
-| taps | 2.7 s a sample | 20 s a sample |
-| trim | 3.8 s a supply and temperature point | 1 min |
-| trim_sweep | 36 s | 1 min |
-| noise | 3.4 s | 30 s |
-| trim_switch | 2.6 s | |
-| clock_gen | 12 s | |
-| delay_line | 57 s | |
+| `make layout` | 31 s | Magic, one thread |
+| `make extract` | 5.1 min | `signoff extract`, of which one netgen match is nearly all, and 3 s of merge |
+| DRC | 33 s | signoff/dac_core.toml, the kit's KLayout deck and Magic's full rules |
+| LVS | 381 s | signoff/dac_core.toml, one match |
+| pex | 381 s | signoff/dac_core.toml, beside LVS, one match of the merged netlist |
+| the core's rows | 383 s | signoff/dac_core.toml, beside LVS, 4 corners of DC runs after a match |
+| layout fault | 48 s | redraw and LVS of the patched script, which fails early |
+| extraction and matches of the macro's run | 10.3 min | signoff/firdac.toml, two matches one after the other before any bench |
+| benches of the macro's run | 9.5 min | signoff/firdac.toml, on 8 cores |
+| crossed-taps fault | 106 s | signoff/firdac.toml, the step bench on the core's schematic, clean and patched |
 
-A whole `signoff run signoff/firdac.toml` (three corners, 30 mismatch samples for the residue and the taps, the trim bench at five supply and temperature points, and the planted fault) took 12.5 min on 8 cores and 77 min of CPU time.
+The first CI run of the drawn core took 36 min on 8 cores and 111 CPU-min, because the crossed-taps fault reran the step bench on the extraction and so repeated the macro's two matches (644 s). The fault now runs the step bench on the core's schematic. The crossed taps lie outside the core, so the schematic catches them as well.
