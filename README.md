@@ -48,7 +48,14 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in C
 | Lowest part, below 800 mV, that code 0 still trims | at least 20 | 20.148 | % | tt | 20.148 | 20.148 | met on the schematic |
 | Highest part, above 800 mV, that code 127 still trims | at least 20 | 20.201 | % | tt | 20.201 | 20.201 | met on the schematic |
 
-The drawn core has a configuration of its own, signoff/dac_core.toml, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS and the extraction of dac_core, and holds the core alone at tt, ss_cold, ff_hot and sf_cold (sf, 1.62 V, 0 C) to two rows of the design's own: the all-ones current into outn at code 64 (190 to 215 uA) and the MSB trim gate switch (at most 1000 Ohm). The core is 404.7 um by 631.3 um (0.2555 mm2), drawn in doc/plots/layout.png.
+The drawn core has a configuration of its own, signoff/dac_core.toml, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS and the extraction of dac_core, and holds the core alone at tt, ss_cold, ff_hot and sf_cold (sf, 1.62 V, 0 C) to two rows of the design's own. In the same CI run it passed DRC with no error and LVS with 8,874 devices matched, and its rows gave these figures on the merged extraction.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Current into outn, all ones, code 64, outputs held at 1.4 V | at least 190, at most 215 | 202.29 | uA | ss_cold | 202.29 | 202.7 | met |
+| On-resistance of the MSB trim unit's gate switch, sf_cold included | at most 1000 | 792.29 | Ohm | sf_cold | 47.607 | 792.29 | met |
+
+The core is 404.7 um by 631.3 um (0.2555 mm2), drawn in doc/plots/layout.png.
 
 ## Running it
 
@@ -60,7 +67,7 @@ Run the whole macro at typical (the core is drawn and extracted first, then the 
 make sim
 ```
 
-Run the tests of the project's own scripts, draw and extract the core, then run `signoff run` on every configuration in `signoff/`, side by side:
+Run the tests of the project's own scripts, draw and extract the core, then run `signoff run` on every configuration in `signoff/`, side by side (about 30 minutes on 8 cores):
 
 ```
 make test

@@ -87,34 +87,34 @@ The reach rows hold about the typical part only, and the mismatch rows need samp
 
 ## CPU time
 
-The schematic column is from single-threaded `signoff sim` runs of the first cut at tt, on a machine busy with other simulations, so those figures are upper bounds within about 20%. The extracted column is from the whole `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone of the layout commit, where every bench ran on the merged extraction of the core, each run on one thread with the other runs and the core's own configuration beside it. It is the wall time of each run, worst corner where a bench runs at several.
+The schematic column is from single-threaded `signoff sim` runs of the first cut at tt, on a machine busy with other simulations, so those figures are upper bounds within about 20%. The extracted column is from the whole `signoff run signoff/firdac.toml` in CI's `bash .ci/run` on a clean clone of the final commit of the drawn core, where every bench ran on the merged extraction, each run on one thread with the other runs beside it. It is the wall time of each run, the worst corner where a bench runs at several.
 
 | Bench | Schematic | Extracted core | Budget |
 |---|---|---|---|
-| step | 60 s | 78 s | 2 min |
-| codes | 366 s | 465 s | 9 min |
-| residue | 70 s a sample | 80 s a sample, 96 s at most | 1.5 min a sample |
-| taps | 2.7 s a sample | 1.5 s a sample | 20 s a sample |
-| trim | 3.8 s a supply and temperature point | 3 s a point, 4 s at most | 1 min |
-| trim_sweep | 36 s | 41 s | 1 min |
-| noise | 3.4 s | 2 s | 30 s |
-| trim_switch | 2.6 s | 1 s | |
-| clock_gen | 12 s | 11 s | |
-| delay_line | 57 s | 37 s | |
+| step | 60 s | 76 s | 2 min |
+| codes | 366 s | 464 s | 9 min |
+| residue | 70 s a sample | 84 s a sample, 102 s at most | 1.5 min a sample |
+| taps | 2.7 s a sample | 1.6 s a sample | 20 s a sample |
+| trim | 3.8 s a supply and temperature point | 4 s a point, 6 s at most | 1 min |
+| trim_sweep | 36 s | 51 s | 1 min |
+| noise | 3.4 s | 3 s | 30 s |
+| trim_switch | 2.6 s | 2 s | |
+| clock_gen | 12 s | 14 s | |
+| delay_line | 57 s | 48 s | |
 
-The drawn core costs more in the checks around the benches than in the benches. Each netlist match of the core against its schematic takes netgen 4.5 to 6.5 min on one thread, because the 2928 units in parallel sets are symmetries that it breaks one at a time (see Drawn core), and the other steps take seconds to a minute.
+The slowest residue samples run past their 1.5 min budget while the average stays within it. The drawn core costs more in the checks around the benches than in the benches. Each netlist match of the core against its schematic takes netgen 4.5 to 6.5 min on one thread, because the 2928 units in parallel sets are symmetries that it breaks one at a time (see Drawn core). The other steps take seconds to a minute. The same CI run gave these times.
 
 | Step | Time | Where |
 |---|---|---|
 | `make layout` | 31 s | Magic, one thread |
-| `make extract` | 5.1 min | `signoff extract`, of which one netgen match is nearly all, and 3 s of merge |
-| DRC | 33 s | signoff/dac_core.toml, the kit's KLayout deck and Magic's full rules |
-| LVS | 381 s | signoff/dac_core.toml, one match |
-| pex | 381 s | signoff/dac_core.toml, beside LVS, one match of the merged netlist |
-| the core's rows | 383 s | signoff/dac_core.toml, beside LVS, 4 corners of DC runs after a match |
-| layout fault | 48 s | redraw and LVS of the patched script, which fails early |
-| extraction and matches of the macro's run | 10.3 min | signoff/firdac.toml, two matches one after the other before any bench |
-| benches of the macro's run | 9.5 min | signoff/firdac.toml, on 8 cores |
-| crossed-taps fault | 106 s | signoff/firdac.toml, the step bench on the core's schematic, clean and patched |
+| `make extract` | 6.4 min | `signoff extract`, of which one netgen match is nearly all, and 3 s of merge |
+| DRC | 32 s | signoff/dac_core.toml, the kit's KLayout deck and Magic's full rules |
+| LVS | 353 s | signoff/dac_core.toml, one match |
+| pex | 351 s | signoff/dac_core.toml, beside LVS, one match of the merged netlist |
+| the core's rows | 355 s | signoff/dac_core.toml, beside LVS, DC runs at 4 corners after a match |
+| layout fault | 52 s | redraw and LVS of the patched script, which fails early |
+| extraction and matches of the macro's run | 10.4 min | signoff/firdac.toml, two matches one after the other before any bench |
+| benches of the macro's run | 9.7 min | signoff/firdac.toml, on 8 cores |
+| crossed-taps fault | 117 s | signoff/firdac.toml, the step bench on the core's schematic, clean and patched |
 
-The first CI run of the drawn core took 36 min on 8 cores and 111 CPU-min, because the crossed-taps fault reran the step bench on the extraction and so repeated the macro's two matches (644 s). The fault now runs the step bench on the core's schematic. The crossed taps lie outside the core, so the schematic catches them as well.
+The whole CI run took 29.2 min on 8 cores and 104 CPU-min. The two configurations run side by side, so the core's own 7 min sit under the macro's run. The first CI run of the drawn core took 36 min, because the crossed-taps fault reran the step bench on the extraction and so repeated the macro's two matches (644 s). The fault now runs the step bench on the core's schematic. The crossed taps lie outside the core, so the schematic catches them as well.
