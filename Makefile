@@ -45,7 +45,6 @@ plots: sim
 clean:
 	rm -rf build
 
-
 # Extract the drawn core and merge its fingers into units and folded devices
 extract: layout
 	$(SIGNOFF) extract -D merged= signoff/dac_core.toml dac_core
@@ -56,7 +55,6 @@ extract: layout
 CROSSINGS := ss_cold_high ss_hot ff_hot_low ff_cold_high ss_cold_rclow ff_hot_rchigh sf_cold fs_cold
 CROSSING_BENCHES := step noise trim_sweep delay_line trim_switch taps clock_gen trim
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
-
 
 # Run every short bench once at each crossed corner, keeping every log
 # The reach rows hold about the typical part only, so their misses here are listed and pass.
@@ -83,7 +81,6 @@ build/crossings/trim/%.log: benches/crossings.toml
 	@$(SIGNOFF) sim benches/crossings.toml trim --corner $* --samples 0 -j 1 --at vdd=1.8 --at temp=25 --out build/crossings/trim/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
 	@grep -Eq "^trim [^:]*: [a-z0-9_]+=[-0-9.]" $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
-
 
 # Draw the matched core
 layout:

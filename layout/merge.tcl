@@ -467,8 +467,8 @@ proc merge::netlist {netlist} {
 
     # Sum the capacitors on each pair of nets
     # A capacitor on an inner net is moved to its unit's source, because the two lower fingers
-    # work in triode and hold the inner nets within about 0.15 V of it. One that then has both
-    # ends on one net is dropped.
+    # work in triode and hold the inner nets close to it. One that then has both ends on one
+    # net is dropped.
     set total_in 0.0
     set total_moved 0.0
     set total_dropped 0.0

@@ -54,7 +54,7 @@ The core is drawn by layout/dac_core.tcl and signed off on its merged extraction
 
 **Flat extraction too slow to simulate.** Magic's flat netlist of the first floorplan (15,895 device lines) was still solving the core's DC row after 7.5 min, and the trim_switch deck on it had not finished after 28 min. On the merged netlist the same deck took 2.5 s and gave the same readings. The merge recognises each three-finger unit and writes the units of one net as one instance with m and count, and folds every other set of identical parallel devices into one line with m and mult.
 
-**Capacitance on inner nets.** Magic writes capacitors of a few aF on the inner nets of units where wiring crosses a finger gap. The merge moves each to its unit's source, because the two lower fingers hold the inner nets within about 0.13 V of it, and drops those that then close on one net. On the core that moved 94.6 fF and dropped 89.3 fF of 18,952 fF (`make extract`).
+**Capacitance on inner nets.** Magic writes capacitors of a few aF on the inner nets of units where wiring crosses a finger gap. The merge moves each to its unit's source, because the two lower fingers work in triode and hold the inner nets close to it, and drops those that then close on one net. On the core that moved 94.6 fF and dropped 89.3 fF of 18,952 fF (`make extract`).
 
 **Unit cells written into the project root.** Magic saves the unit cells into its working folder, so the first script left .mag files beside the Makefile, and saving them under a path broke the cells that followed. The script now works inside build/layout.
 
