@@ -4,11 +4,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff
 
-.PHONY: sim test unit signoff plots clean tools layout layout-plot extract crossings
+.PHONY: sim test unit signoff plots clean tools layout layout-plot extract crossings records
 
 # Check the machine and install the Debian packages that the runs use
 tools:
-	tools/packages.sh tcl -- ngspice signoff magic netgen klayout
+	tools/packages.sh tcl iverilog verilator -- ngspice signoff magic netgen klayout iverilog vvp verilator
 
 # Run the whole macro at typical
 sim: tools extract
@@ -23,6 +23,10 @@ unit: tools
 	tclsh tests/dc_figures_test.tcl
 	tclsh tests/timing_figures_test.tcl
 	tclsh tests/merge_test.tcl
+	tclsh tests/model_test.tcl
+	tclsh tests/datasheet_test.tcl
+	tclsh tests/plots_test.tcl
+	tclsh tests/records_test.tcl
 
 # Run the configurations side by side, each printing its report when it ends
 # The core's netlist match takes minutes in each run, so running them one after the
@@ -37,19 +41,23 @@ $(RUNS_OF_CONFIGS): run-%:
 	@echo "signoff run signoff/$*.toml"
 	$(SIGNOFF) run signoff/$*.toml
 
-# Draw the datasheet's curves from a typical run
+# Draw the datasheet's curves from a typical run and a run of the trim and noise at each corner
+# Leave the corners to the rows, which cover all three, because the reach rows hold at tt
+# only and would stop make at the other two.
 plots: sim
 	tools/packages.sh gnuplot-nox --
+	$(SIGNOFF) sim signoff/firdac.toml trim_sweep noise -j 3 --out $(RUNS)/firdac.curves
 	tclsh doc/plots/plot.tcl $(RUNS)/firdac.sim/spec/step/tt $(RUNS)/firdac.sim/spec/codes/tt doc/plots
+	tclsh doc/plots/curves.tcl $(RUNS)/firdac.curves doc/plots "extracted core"
 
 clean:
 	rm -rf build
 
 # Extract the drawn core and merge its fingers into units and folded devices
 extract: layout
-	$(SIGNOFF) extract -D merged= signoff/dac_core.toml dac_core
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl
 	@mkdir -p build/merged
-	tclsh layout/merge.tcl build/extracted/dac_core.spice build/merged/dac_core.spice
+	tclsh layout/merge.tcl build/extracted/dac_core.spice build/merged/dac_core.spice analog/dac_core.spice dac_core
 
 # Crossed corners, outside CI
 CROSSINGS := ss_cold_high ss_hot ff_hot_low ff_cold_high ss_cold_rclow ff_hot_rchigh sf_cold fs_cold
@@ -90,3 +98,15 @@ layout:
 # Draw the picture of the drawn core
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/dac_core.gds doc/plots/layout.png
+
+# Long records on the model, outside CI
+# The model bench exits 1 on a missed row, so its status goes into its log and the records
+# still run on whatever parameters it left.
+records: tools
+	tools/packages.sh gnuplot-nox --
+	@rm -rf build/records
+	@mkdir -p build/records
+	@echo "signoff sim signoff/firdac.toml model --schematic --out build/records/model"
+	@$(SIGNOFF) sim signoff/firdac.toml model --schematic --out build/records/model > build/records/model.log 2>&1; echo "exit $$?" >> build/records/model.log
+	@cat build/records/model.log
+	tclsh records/records.tcl build/records/model build/records doc/records.md

@@ -127,6 +127,10 @@ end
 * hand the noise to the figure script
 echo "total $&vn" > noise_totals.txt
 echo "loads $&load_noise" >> noise_totals.txt
+
+* hand the density to the plots
+* Read it from noise1, because the analysis leaves the plot of the totals current.
+wrdata noise_density.txt noise1.onoise_spectrum
 quit 0
 .endc
 

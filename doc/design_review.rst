@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work started, against the specification and the kit's model files, by reading and hand calculation. Each finding below was shown with a failing case, and the plan was changed for each. A second reading of the plan later added S1. The last column names the bench or test that now covers the finding; a row that names a bench not yet built is also listed in ``signoff/pending``.
+The architecture was reviewed before design work started, against the specification and the kit's model files, by reading and hand calculation. Each finding below was shown with a failing case, and the plan was changed for each. A second reading of the plan later added S1. The last column names the bench, test or planted fault that now covers the finding.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The architecture was reviewed before design work started, against the specificat
      - A flat extraction of the drawn core gives about 9000 devices, and a whole-macro transient on it cannot finish in CI.
      - serious
      - The core is signed off on a C-only extraction with each tap's units merged into one stack. Circuit faults aim at the DC benches.
-     - CI time of the layout milestone (pending, the core is not drawn yet)
+     - the CI time of every landing since the core was drawn, and the CPU time of each bench on the extracted core in the design notes
    * - R4
      - A taps bench with all ones measures the sum of the tails, so the smallest coefficient's mismatch is hidden.
      - serious
@@ -101,7 +101,7 @@ The layout, extraction and model parts of the plan were reviewed once more again
      - The model reads its tap currents, trim law and load from block runs of the same netlist, so a fault inside dac_core or load moves the model with the transistors.
      - serious
      - The model fault is planted where the block runs do not look, at the pins of the core in the top level.
-     - listed in ``signoff/pending`` until the model is built
+     - the fault ``inverted_tap1`` (tap 1 and its complement crossed at the core's pins in the top level), which the model bench catches through ``model_agreement``
    * - L5
      - Benches probe xdut.drain1 to drain20 and drive xdut.gate6, and Magic names unlabelled nets like a_129_n42#, so the headroom and gate-switch rows could not run on the extraction.
      - moderate

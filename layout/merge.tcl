@@ -115,8 +115,8 @@ proc merge::parse {text} {
             if {$state ne "before"} {
                 error "line $number opens a second .subckt"
             }
-            if {[llength $words] < 3} {
-                error "line $number is a .subckt without ports"
+            if {[llength $words] < 2} {
+                error "line $number is a .subckt without a name"
             }
             dict set netlist name [lindex $words 1]
             dict set netlist ports [lrange $words 2 end]
@@ -183,6 +183,46 @@ proc merge::parse {text} {
     if {[llength [dict get $netlist devices]] == 0} {
         error "the netlist of [dict get $netlist name] holds no devices"
     }
+    return $netlist
+}
+
+# Take the cell's name and port order from its schematic
+# Magic writes a flat cell without ports, so every port must be a net that the layout labels.
+proc merge::ports {netlist schematic cell} {
+    set found {}
+    foreach entry [lines $schematic] {
+        set words [regexp -all -inline {\S+} [lindex $entry 1]]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            if {[llength $found] > 0} {
+                error "the schematic defines $cell twice"
+            }
+            set found [lrange $words 2 end]
+            if {[llength $found] == 0} {
+                error "the schematic's $cell has no ports"
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        error "the schematic defines no $cell"
+    }
+
+    set nets [dict create]
+    foreach device [dict get $netlist devices] {
+        foreach end {drain gate source bulk} {
+            dict set nets [dict get $device $end] 1
+        }
+    }
+    foreach capacitor [dict get $netlist capacitors] {
+        dict set nets [lindex $capacitor 0] 1
+        dict set nets [lindex $capacitor 1] 1
+    }
+    foreach port $found {
+        if {![dict exists $nets $port]} {
+            error "port $port of $cell is no net of the extraction"
+        }
+    }
+    dict set netlist name $cell
+    dict set netlist ports $found
     return $netlist
 }
 
@@ -558,17 +598,29 @@ proc merge::summary {counts} {
                 [dict get $femto moved] [dict get $femto dropped]]
 }
 
-# Merge one file into another and return the summary
-proc merge::run {input output} {
-    # Remove an old output first, so that a failed merge leaves nothing to simulate
-    file delete -force $output
-
-    if {[catch {open $input r} channel]} {
-        error "cannot read the netlist '$input'"
+# Read a whole file
+proc merge::slurp {path kind} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read the $kind '$path'"
     }
     set text [read $channel]
     close $channel
-    lassign [netlist [parse $text]] merged counts
+    return $text
+}
+
+# Merge one file into another and return the summary
+proc merge::run {input output {schematic ""} {cell ""}} {
+    # Remove an old output first, so that a failed merge leaves nothing to simulate
+    file delete -force $output
+
+    set netlist [parse [slurp $input netlist]]
+    if {$schematic ne ""} {
+        set netlist [ports $netlist [slurp $schematic schematic] $cell]
+    }
+    if {[llength [dict get $netlist ports]] == 0} {
+        error "the .subckt of [dict get $netlist name] has no ports, and no schematic gives them"
+    }
+    lassign [netlist $netlist] merged counts
 
     set partial $output.partial
     set channel [open $partial w]
@@ -580,8 +632,8 @@ proc merge::run {input output} {
 
 # Run as a command
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh layout/merge.tcl EXTRACTED MERGED"
+    if {[llength $argv] != 2 && [llength $argv] != 4} {
+        puts stderr "usage: tclsh layout/merge.tcl EXTRACTED MERGED \[SCHEMATIC CELL\]"
         exit 2
     }
     if {[catch {merge::run {*}$argv} result]} {

@@ -165,6 +165,36 @@ foreach {name reason} $expected_errors {
 expect_error no_such_file {merge::run [file join $cases no_such_netlist.spice] [file join $scratch no_such.spice]} \
     "cannot read the netlist"
 
+# Take the ports from the schematic
+puts "ports from the schematic"
+set flat_case [file join $cases flat_no_ports.spice]
+set flat_output [file join $scratch flat.spice]
+set ordered [merge::run $flat_case $flat_output [file join $cases two_taps_schematic.spice] two_taps]
+set header [lsearch -inline [read_lines $flat_output] ".subckt two_taps *"]
+report [expr {$header eq ".subckt two_taps tap1 tapb1 tap2 tapb2 trim0 iref outp outn vdd vss"}] ports_in_schematic_order "wrote '$header'"
+set body {}
+foreach line [read_lines $flat_output] {
+    if {![string match ".subckt two_taps *" $line]} {
+        lappend body $line
+    }
+}
+set reference_body {}
+foreach line $reference {
+    if {![string match ".subckt two_taps *" $line]} {
+        lappend reference_body $line
+    }
+}
+report [expr {$body eq $reference_body}] ports_same_devices "same devices and capacitors as two_taps"
+expect_error ports_none {merge::run $flat_case $flat_output} "no schematic gives them"
+expect_error ports_extra {merge::run $flat_case $flat_output [file join $cases schematic_extra_port.spice] two_taps} \
+    "port spare of two_taps is no net"
+expect_error ports_no_cell {merge::run $flat_case $flat_output [file join $cases schematic_other_cell.spice] two_taps} \
+    "defines no two_taps"
+expect_error ports_twice {merge::run $flat_case $flat_output [file join $cases schematic_twice.spice] two_taps} \
+    "defines two_taps twice"
+expect_error ports_no_schematic {merge::run $flat_case $flat_output [file join $cases no_such.spice] two_taps} \
+    "cannot read the schematic"
+
 # Run the command itself once each way
 puts "command"
 set script [file join $root layout merge.tcl]
@@ -177,5 +207,8 @@ expect_refusal command_finger_missing "incomplete unit" $script [file join $case
 report [expr {![file exists $output]}] command_no_output "no merged file after a failure"
 expect_refusal command_no_file "cannot read the netlist" $script [file join $cases no_such_netlist.spice] $output
 expect_refusal command_no_argument "usage" $script
+expect_refusal command_three_arguments "usage" $script $flat_case $output two_taps
+expect_output command_ports "merged 12 units into 5 instances*" \
+    $script $flat_case $output [file join $cases two_taps_schematic.spice] two_taps
 
 finish merge

@@ -1,0 +1,3 @@
+# Record that passes
+
+puts "passes: done"

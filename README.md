@@ -20,7 +20,7 @@ The coefficients are the three-fold convolution of an 8-tap moving average with 
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every row simulates the drawn core from its merged extraction (build/merged/dac_core.spice), with the clock generator, the delay line and the loads from their schematics, which are not drawn. signoff words each status "on the schematic" because of those undrawn blocks. The model row has no figure because the model is not built yet. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated.
+The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every row simulates the drawn core from its merged extraction (build/merged/dac_core.spice), with the clock generator, the delay line and the loads from their schematics, which are not drawn. signoff words each status "on the schematic" because of those undrawn blocks. The model row compares the real-number model, with its parameters from DC runs of the extracted core and the loads at the same corner, with the nine settled codes of the whole macro. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,8 +29,8 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in C
 | Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.0521 | %FS | tt | 0.0521 | 0.0521 | met on the schematic |
 | Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.0695 | %FS | ss_cold | 0.031 | 0.0695 | met on the schematic |
 | Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 243.67 | uA | tt | 243.67 | 243.67 | met on the schematic |
-| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -53.361 | dBFS | tt sample 4 | -55.527 | -53.361 | met on the schematic |
-| Sigma over mean of the smallest coefficient's tail current | at most 0.05 | 0.0015648 |  | tt, sigma/mean of 30 samples | 0.0015648 | 0.0015648 | met on the schematic |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -53.382 | dBFS | tt sample 4 | -55.532 | -53.382 | met on the schematic |
+| Sigma over mean of the smallest coefficient's tail current | at most 0.05 | 0.0015529 |  | tt, sigma/mean of 30 samples | 0.0015529 | 0.0015529 | met on the schematic |
 | Full-scale swing after trim against 800 mV, 1.8 V, 25 C | at least -0.5, at most 0.5 | -0.1915 | % | ff_hot temp=25 vdd=1.8 | -0.1915 | 0.1297 | met on the schematic |
 | Full-scale swing after trim against 800 mV, at the supply limits, 25 C | at least -1, at most 1 | -0.2653 | % | ff_hot temp=25 vdd=1.62 | -0.2653 | 0.195 | met on the schematic |
 | Full-scale swing before trim (default code) against 800 mV, 1.8 V, 25 C | no limit | -0.1883 | % | tt temp=25 vdd=1.8 | -14.432 | 13.08 | measured on the schematic (stretch) |
@@ -38,7 +38,7 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in C
 | Trim range, half the span between codes 0 and 127 over its middle | at least 20 | 20.159 | % | ff_hot | 20.159 | 20.177 | met on the schematic |
 | Largest full-scale change between adjacent trim codes | at most 0.4 | 0.39802 | % | ss_cold | 0.39771 | 0.39802 | met on the schematic |
 | Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | at least 90 | 94.752 | dB | ss_cold | 94.752 | 96.299 | met on the schematic |
-| Real-number model against the transistors, nine settled codes | at most 0.2 |  | %FS |  |  |  | not measured |
+| Real-number model against the transistors, nine settled codes | at most 0.2 | 0.0769 | %FS | ss_cold | 0.0312 | 0.0769 | met on the schematic |
 | Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | at least 0.5, at most 3 | 0.8242 | ns | ff_hot | 0.8242 | 1.834 | met on the schematic |
 | Bits at taps 1 and 20 that differ from the delayed input | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Droop of a stored dynamic node over half a clock | at most 50 | 5.4578 | mV | ff_hot | 1.1633 | 5.4578 | met on the schematic |
@@ -55,13 +55,15 @@ The drawn core has a configuration of its own, signoff/dac_core.toml, which runs
 | Current into outn, all ones, code 64, outputs held at 1.4 V | at least 190, at most 215 | 202.29 | uA | ss_cold | 202.29 | 202.7 | met |
 | On-resistance of the MSB trim unit's gate switch, sf_cold included | at most 1000 | 792.29 | Ohm | sf_cold | 47.607 | 792.29 | met |
 
+The core's configuration also holds two planted faults. A unit wired to the wrong drain bus in the layout script must fail LVS. Tap 1 and its complement crossed at the core's pins in the top level must make the model bench miss model_agreement, because the model reads its currents from the core and loads alone, where that slip is not. The second fault sits in this configuration, although it patches the top level, because this run ends about ten minutes before the macro's, and its two model runs at three corners then take cores that stand idle during the macro's netlist matches. The macro's configuration holds the crossed-taps fault (taps 2 and 3), which the step response catches.
+
 The core is 404.7 um by 631.3 um (0.2555 mm2), drawn in doc/plots/layout.png.
 
 ## Running it
 
-You need a machine with ngspice, Magic, Netgen, KLayout, GNU make, the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Both commands below first run `tools/packages.sh`, which installs the Debian packages they use (tcl) when you are root, or stops with the `apt-get install` line to run, and stops when one of the tools above is missing.
+You need a machine with ngspice, Magic, Netgen, KLayout, GNU make, the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Both commands below first run `tools/packages.sh`, which installs the Debian packages they use (tcl, iverilog and verilator, for the model) when you are root, or stops with the `apt-get install` line to run, and stops when one of the tools above is missing. A newer Icarus Verilog or Verilator earlier on the PATH is used instead of Debian's.
 
-Run the whole macro at typical (the core is drawn and extracted first, then the step response and the nine settled duty codes run on it in one `signoff sim`, about 23 minutes in all on one core, most of it the netlist matches of the core):
+Run the whole macro at typical (the core is drawn and extracted first, then the step response and the nine settled duty codes run on it in one `signoff sim`, most of whose time goes to signoff's netlist matches of the core and to the codes bench):
 
 ```
 make sim
@@ -78,8 +80,9 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws the core into build/layout/dac_core.gds with layout/dac_core.tcl |
-| `make extract` | extracts the drawn core with `signoff extract` and merges its fingers into build/merged/dac_core.spice with layout/merge.tcl |
-| `make plots` | runs the typical benches again and draws doc/plots/step.png and doc/plots/codes.png with gnuplot (Debian package gnuplot-nox) |
+| `make extract` | extracts the drawn core flat with Magic (layout/extract.tcl) and merges its fingers into build/merged/dac_core.spice with layout/merge.tcl, which takes the port order from the schematic |
+| `make plots` | runs the typical benches, and the trim sweep and noise at the three corners, on the extracted core, and draws doc/plots/step.png, codes.png, trim.png and noise.png with gnuplot (Debian package gnuplot-nox) |
+| `make records` | runs the long records on the model and writes doc/records.md, outside CI |
 | `make layout-plot` | draws doc/plots/layout.png from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make -j3 crossings` | runs the short benches at the crossed corners of benches/crossings.toml, outside CI |
 
@@ -114,9 +117,10 @@ zeros -0.3995
 |---|---|
 | analog/ | one SPICE subcircuit a block: clock_gen, delay_stage, delay_line, dac_core, load and the top level firdac |
 | layout/ | the Magic script that draws dac_core and the merge of its extracted netlist |
-| benches/ | ngspice decks, the trim command bench, the Tcl figure scripts in benches/post/, and the crossed corners |
+| models/ | the real-number SystemVerilog model of the macro |
+| benches/ | ngspice decks, the trim and model command benches, the model's testbench, the Tcl figure scripts in benches/post/, and the crossed corners |
 | signoff/ | the macro's configuration with the copy of the locked limits, the drawn core's configuration, and the pending list |
 | trim/ | the production trim procedure |
-| tests/ | tests of the trim procedure, the figure scripts and the merge, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| tests/ | tests of the trim procedure, the figure scripts, the merge, the model and the datasheet tables, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/ | the machine check that the make targets run first |
-| doc/ | design review, design notes and plots |
+| doc/ | the datasheet, the records on the model, the design review, the design notes and the plots with their generators |

@@ -58,6 +58,20 @@ The core is drawn by layout/dac_core.tcl and signed off on its merged extraction
 
 **Unit cells written into the project root.** Magic saves the unit cells into its working folder, so the first script left .mag files beside the Makefile, and saving them under a path broke the cells that followed. The script now works inside build/layout.
 
+## Model
+
+The model (models/firdac.sv) takes its tap currents, trim law and loads from DC runs of the core and loads at each corner, which the model bench (benches/model.tcl) makes before it runs the model in Icarus and the nine codes on transistors. Unless an entry says otherwise, figures here come from `signoff sim signoff/firdac.toml model --corner tt --schematic`.
+
+**Loads read through an unsaved node.** The first block deck computed each load as (v(vdd) - v(loadp)) / 100 uA, but its `.save` line left v(vdd) out, and the loads read 0.0002 Ohm. The model's swing collapsed and error_pct came out at 49.9%. The deck now writes the run's supply into the expression, and the loads read 1971.7 Ohm.
+
+**Supply check without the load currents.** The block deck checks the supply current at every operating point, as the other core decks do, to catch a gate line that did not settle. The deck also sinks 100 uA from each of a second pair of loads, which the first expected current left out, so every point was refused. The 200 uA are now part of the expected current.
+
+**Parameter files read too loosely.** `$sscanf` with `%f` took "1e-05x" as 1e-05 and "3.5" as tap 3 with a current of 0.5, in both Icarus and Verilator. The model now splits each line into words and checks every number itself before it converts it. Icarus 12, the Debian package, also rejected `continue`, `$fgets` into a string and methods on a queue element, which Icarus 13 accepts. The model avoids all three, and the tests run it in both.
+
+**Model against transistors.** At tt the codes 0/8 and 8/8 agree within 0.05 mV. The codes in between lie 0.2 to 0.36 mV above the model on transistors, the charge of the switching edges, which the model leaves out. That gives error_pct = 0.0446% at tt on the schematic against the 0.2% limit.
+
+**Nine codes side by side.** The nine codes on transistors take about 290 clocks, 6 CPU-min on the schematic. The bench splits them into three transients of three codes each, each flushing its own line, and runs them at once beside the block run. At tt that took 2 min 10 s and 6.3 CPU-min.
+
 ## Crossed corners
 
 Every block's short benches were run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, with `make -j3 crossings` (benches/crossings.toml, no mismatch samples). That run is outside CI. The corners were ss_cold_high (ss, 1.98 V, 0 C), ss_hot (ss, 1.62 V, 85 C), ff_hot_low (ff, 1.62 V, 85 C), ff_cold_high (ff, 1.98 V, 0 C), ss_cold_rclow (ss, 1.62 V, 0 C, resistors and capacitors low), ff_hot_rchigh (ff, 1.98 V, 85 C, resistors and capacitors high), sf_cold (sf, 1.62 V, 0 C) and fs_cold (fs, 1.62 V, 0 C), with typical passives where none are named. The 64 runs took 7.9 min on three cores and 23 CPU-min. The figures below come from that run on the schematic, before the trim gate switches were widened.

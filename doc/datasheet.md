@@ -1,0 +1,160 @@
+# elltapfir audio DAC datasheet
+
+elltapfir is a hard-macro audio output DAC for the headset path of an SoC on SKY130. It takes the 1-bit PWM stream of the SoC's DSP and gives a differential output of 800 mV full scale from on-chip resistive loads. It is a semi-digital FIR-DAC. The stream runs down a 20-stage dynamic delay line clocked at 12.288 MHz, and every stage steers a tail current proportional to its filter coefficient into one of the two loads. The output is already low-pass filtered, because it is the sum of 20 delayed 1-bit DACs, and the filter adds no distortion of its own. A 7-bit trim of the reference mirror sets the full scale in production.
+
+```
+            clk ──► clock_gen ──► ph1 ph1b ph2 ph2b
+                                    │
+ din ──► [stage 1]─►[stage 2]─► ... ─►[stage 20]─► dummy     delay_line
+            │tap/tapb  │               │
+        ┌───┴──────────┴───────────────┴────┐
+        │ 20 switch pairs                   │
+        │ 20 tails of 5 c(k) units          │ dac_core
+ iref ─►│ M_ref (251 units) + 7 trim units  │
+        │ trim[6:0] gate switches           │
+        └───────────┬──────────────┬────────┘
+                  outp           outn ──► load (2 x 1.97 kOhm res_high_po to vdd)
+```
+
+## Features
+
+- 1-bit PWM input at 12.288 MHz in frames of 8 clocks, so the 1.536 MHz carrier and its harmonics fall on nulls of the filter
+- 20-tap FIR reconstruction filter with the coefficients 3, 6, 10, 15, 21, 28, 36, 42, 46, 48, 48, 46, 42, 36, 28, 21, 15, 10, 6, 3 (sum 510), the three-fold convolution of an 8-tap moving average with its unit end taps removed
+- 800 mV differential full scale from 200 uA of tail current into two 1.97 kOhm res_high_po loads
+- 7-bit binary trim of the reference mirror over about ±20% in steps under 0.4%, set in production to within ±0.5%
+- Every mirror device is one identical long-channel unit (three 0.5/20 um fingers in series), so the mirror ratio and the trim law hold at every corner
+- Single supply of 1.62 V to 1.98 V, 0 C to 85 C, about 0.25 mA
+- Core of 404.7 um by 631.3 um (0.2555 mm2), DRC- and LVS-clean
+- Real-number SystemVerilog model with per-tap currents and the measured trim law
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| clk | input | 12.288 MHz clock, din is captured at its falling edge |
+| din | input | PWM bitstream, launched at the rising edge of clk |
+| trim0 to trim6 | input | static trim code, trim6 is the MSB, a larger code gives a smaller full scale, 64 by default |
+| iref | input | 25 uA sunk by the diode-connected reference |
+| outp, outn | output | loads to vdd, all ones gives v(outp) - v(outn) = +400 mV and all zeros -400 mV |
+
+The DSP changes the duty only at frame boundaries. A frame of duty k holds din high for its first k clocks, which gives a settled output of (k/8 - 1/2) times the full scale.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 25 | 85 | C |
+| Clock | | 12.288 | | MHz |
+| Reference current sunk at iref | | 25 | | uA |
+| Load on each output (next stage) | | 2 | | pF |
+
+The reference and the clock come from the SoC. The reference gate line holds about 600 pF and settles about 50 us after power-up, so the output is valid only after that time.
+
+## Electrical characteristics
+
+Every row below is a row of the specification or of the design's own, from the macro's sign-off configuration at three corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Min and Max are the least and greatest value over the corners, samples and supply or temperature points of the row. Typ is the value at tt, or the mean of its values at tt where there are several samples or both gap polarities, and stays empty for a row that tt gives at two supplies or two temperatures. The Netlist column tells where a figure comes from. "extracted core" means the drawn core from its merged extraction with the clock generator, the delay line and the loads from their schematics, "schematic" a block that is not drawn, and the model row compares the model with the whole macro on the extracted core.
+
+<!-- electrical characteristics, written by doc/datasheet.tcl -->
+Figures from the `signoff run signoff/firdac.toml` of CI's `make test` on a clean clone.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Netlist |
+|---|---|---|---|---|---|---|
+| Step response, largest error against the running sum of the coefficients, typical | 0.0009 | 0.0009 | 0.0009 | %FS | at most 0.5 | extracted core |
+| Step response, largest error against the running sum of the coefficients | 0.0008 | 0.0009 | 0.0017 | %FS | at most 0.5 | extracted core |
+| Nine settled duty codes, largest distance from the endpoint line, typical | 0.0521 | 0.0521 | 0.0521 | %FS | at most 0.3 | extracted core |
+| Nine settled duty codes, largest distance from the endpoint line | 0.031 | 0.0521 | 0.0695 | %FS | at most 0.3 | extracted core |
+| Total supply current, vdd pin plus reference, 50% duty pattern | 243.7 | 243.7 | 243.7 | uA | at most 500 | extracted core |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | -55.53 | -54.45 | -53.38 | dBFS | at most -40 | extracted core |
+| Sigma over mean of the smallest coefficient's tail current | 0.001553 | 0.001553 | 0.001553 |  | at most 0.05 | extracted core |
+| Full-scale swing after trim against 800 mV, 1.8 V, 25 C | -0.1915 | 0.1297 | 0.1297 | % | at least -0.5, at most 0.5 | extracted core |
+| Full-scale swing after trim against 800 mV, at the supply limits, 25 C | -0.2653 |  | 0.195 | % | at least -1, at most 1 | extracted core |
+| Full-scale swing before trim (default code) against 800 mV, 1.8 V, 25 C | -14.43 | -0.1883 | 13.08 | % | none | extracted core |
+| Trimmed full-scale swing at 0 C and 85 C against its value at 25 C | -1.117 |  | 3.264 | % | at least -1, at most 1 (stretch) | extracted core |
+| Trim range, half the span between codes 0 and 127 over its middle | 20.16 | 20.17 | 20.18 | % | at least 20 | extracted core |
+| Largest full-scale change between adjacent trim codes | 0.3977 | 0.3979 | 0.398 | % | at most 0.4 | extracted core |
+| Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | 94.75 | 95.53 | 96.3 | dB | at least 90 | extracted core |
+| Real-number model against the transistors, nine settled codes | 0.0312 | 0.0569 | 0.0769 | %FS | at most 0.2 | model against extracted core |
+| Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | 0.8242 | 1.144 | 1.834 | ns | at least 0.5, at most 3 | schematic |
+| Bits at taps 1 and 20 that differ from the delayed input | 0 | 0 | 0 |  | at most 0 | schematic |
+| Droop of a stored dynamic node over half a clock | 1.163 | 2.245 | 5.458 | mV | at most 50 | schematic |
+| On-resistance of the MSB trim unit's gate switch | 47.61 | 116.7 | 282.4 | Ohm | at most 1000 | extracted core |
+| Lowest tail drain voltage, all ones, code 64 | 0.7727 | 0.9775 | 1.198 | V | at least 0.6 | extracted core |
+| Lowest Vds of a conducting switch, all ones, code 64 | 0.4003 | 0.4233 | 0.4283 | V | at least 0.3 | extracted core |
+| Lowest part, below 800 mV, that code 0 still trims | 20.15 | 20.15 | 20.15 | % | at least 20 | extracted core |
+| Highest part, above 800 mV, that code 127 still trims | 20.2 | 20.2 | 20.2 | % | at least 20 | extracted core |
+
+<!-- end of electrical characteristics -->
+
+The trimmed full-scale drift over temperature is a stretch row and is not met. The loads have a temperature coefficient of about +514 ppm/C in the kit, and nothing compensates it yet, so a part trimmed at 25 C is about 3.3% high at 85 C and 1.1% low at 0 C with a constant reference current. A reference current that tracks the loads' temperature coefficient removes the drift.
+
+These figures come from the model, in the long records of `make records` (doc/records.md), with the model's parameters measured by the model bench on the core's schematic at each corner.
+
+| Parameter | Value | Conditions |
+|---|---|---|
+| In-band SNR with distortion, 20 Hz to 20 kHz | 64.6 dB | 1 kHz sine at -6 dBFS, second-order noise-shaped PWM, tt |
+| In-band SNR without the harmonics | 71.2 dB | same record |
+| Second harmonic of the sine | -65.8 dBc | same record, set by the PWM format, equal on the ideal filter |
+| PWM carrier at 1.536 MHz | -57.2 dBFS | same record, -57.2 dBFS on the ideal filter |
+| Trimmed full scale, 1000 parts | -0.22% to +0.20%, sigma 0.092% | loads spread between ss_cold and ff_hot, mirror mismatch sized from the 30-sample run |
+| Untrimmed full scale, 1000 parts | -11.7% to +11.8%, sigma 6.7% | same parts at code 64 |
+
+The in-band SNR is set by the PWM format of the stream, whose pulse centre moves with the duty, and by the noise shaper of the record, not by the macro. The same bits on the ideal filter give the same figures.
+
+## Typical curves
+
+The step response and the settled codes come from the whole macro at tt on the extracted core. The trim curve and the noise density come from the core and loads at each corner, and the sine spectrum from the model.
+
+![Step response](plots/step.png)
+
+![Settled duty codes](plots/codes.png)
+
+![Trim curve](plots/trim.png)
+
+![Output noise density](plots/noise.png)
+
+![Spectrum of a noise-shaped PWM sine](plots/spectrum.png)
+
+## Production trim
+
+The full scale of a part depends on its loads, which spread by about ±15% over the process, and on the reference current. You trim every part once at 1.8 V and 25 C.
+
+1. Set the trim code to 64 and hold din high until the output settles. Read v(outp) - v(outn).
+2. Hold din low and read v(outp) - v(outn) again.
+3. Write the readings into a file, one a line, in any order:
+
+   ```
+   code 64
+   ones 0.4012
+   zeros -0.3995
+   ```
+
+4. Run `tclsh trim/trim.tcl READINGS`. It prints the code round((251 + c) S / 0.8 - 251), where c is the code of the readings and S the swing, ones minus zeros. Fuse or store that code.
+
+The procedure stops with a message and no code on a missing, repeated or garbled line, on a swing that is not positive, on a reading code outside 0 to 127 and on a part that needs a code outside 0 to 127. Readings may be taken at any code, because the formula uses the code that the file names. A clock must run during the readings, because the delay line is dynamic.
+
+## Using the model
+
+models/firdac.sv is a real-number SystemVerilog model of the macro with its ports (clk, din, trim[6:0], and outp and outn as real voltages). At every falling clock edge it shifts din into a 20-bit register. Tap k steers its current I_k into outn for a 1 and into outp for a 0, every current is scaled by W(64)/W(c) for the trim code c, and each output is vdd - R I. The trim law is W(c) = W_0 + the units of every set bit. The model reads its parameters at time zero from a text file, named by its PARAMETERS parameter or by the plusarg `+firdac_parameters=FILE`:
+
+```
+vdd 1.8
+load_p 1971.7
+load_n 1971.7
+base_units 251
+tap 1 1.192e-06
+...
+tap 20 1.192e-06
+bit_units 0 0.9987
+...
+bit_units 6 63.92
+```
+
+Every name must appear once and every value must be positive, or the model stops with $fatal. The model bench (`signoff sim signoff/firdac.toml model`) writes such a file at each corner, model.params in its run folder, from DC runs of the core and loads. It runs in Icarus Verilog (`iverilog -g2012`) and compiles in Verilator. The model holds the settled levels only: it has no output pole, no noise, no supply or temperature dependence of its own and no power-up settling of the reference, so use it for the filter's response, spectra, trim and system-level checks, not for timing or noise.
+
+## Layout
+
+![Layout of the core](plots/layout.png)
+
+The drawn core dac_core is 404.7 um by 631.3 um (0.2555 mm2). Nine rows of 427 unit places hold a dummy row, three tail rows, the trim row, three tail rows and a dummy row, with every tap and the reference placed in common centroid about the array centre. The 20 switch pairs sit below the array in two banks of ten, and the trim switches and inverters at the left. The clock generator, the delay line and the loads are not drawn yet.
