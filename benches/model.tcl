@@ -424,11 +424,7 @@ proc model_bench::main {folder} {
     variable full_scale
 
     # Check the environment
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
+    wave::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER}
     set supply $env(SIGNOFF_VDD)
     cd $folder
 

@@ -13,6 +13,7 @@ module model_tb;
 
     string bits_path, parameters_path;
     int code, file, clock, status;
+    bit ended = 0;
     byte bit_char;
 
     firdac #(.PARAMETERS("")) dut (.clk, .din, .trim, .outp, .outn);
@@ -34,18 +35,25 @@ module model_tb;
     always @(posedge clk) begin
         $display("sample %0d %.9f %.9f", clock, outp, outn);
         bit_char = 0;
-        while (bit_char != "0" && bit_char != "1") begin
+        while (!ended && bit_char != "0" && bit_char != "1") begin
             status = $fgetc(file);
-            if (status < 0) begin
-                $display("end %0d", clock);
-                $finish;
+            if (status < 0 || $feof(file)) begin
+                ended = 1;
+            end else begin
+                bit_char = status[7:0];
+                if (bit_char != "0" && bit_char != "1" && bit_char != " " && bit_char != "\n")
+                    $fatal(1, "model_tb: the bit file holds '%c'", bit_char);
             end
-            bit_char = status[7:0];
-            if (bit_char != "0" && bit_char != "1" && bit_char != " " && bit_char != "\n")
-                $fatal(1, "model_tb: the bit file holds '%c'", bit_char);
         end
-        din <= (bit_char == "1");
-        clock++;
+
+        // Stop after the last bit, or launch it
+        if (ended) begin
+            $display("end %0d", clock);
+            $finish;
+        end else begin
+            din <= (bit_char == "1");
+            clock++;
+        end
     end
 
 endmodule

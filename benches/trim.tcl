@@ -139,11 +139,7 @@ proc trim_bench::main {folder} {
     variable read_code
 
     # Check the environment
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
+    wave::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP}
     set supply $env(SIGNOFF_VDD)
     set temperature [expr {double($env(SIGNOFF_TEMP))}]
     cd $folder

@@ -181,6 +181,13 @@ foreach {name reason} {
 }
 expect_error parameters_no_file [list model no_such.params [repeat 1 4]] "cannot read the parameter file"
 
+# Refuse to run outside a sign-off run
+puts "command"
+foreach name [array names env SIGNOFF_*] {
+    unset env($name)
+}
+expect_refusal model_bench_no_header "SIGNOFF_HEADER is not set" [file join $root benches model.tcl] $scratch
+
 # Compile in Verilator and give the same samples as Icarus
 puts "verilator"
 set build [file join $scratch verilator]

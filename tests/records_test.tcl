@@ -107,25 +107,23 @@ report [expr {[tcl::mathfunc::min {*}$duties] >= 0 && [tcl::mathfunc::max {*}$du
     "duties from [tcl::mathfunc::min {*}$duties] to [tcl::mathfunc::max {*}$duties]"
 report [expr {[lsort -unique [lmap duty $duties {string is integer -strict $duty}]] eq 1}] shaper_whole_duties "every duty whole"
 
+# Give the largest second running sum of a shaper's error
+proc second_sum {duties inputs} {
+    set first_sum 0.0
+    set second_sum 0.0
+    set worst 0.0
+    foreach duty $duties input $inputs {
+        set first_sum [expr {$first_sum + $duty - $input}]
+        set second_sum [expr {$second_sum + $first_sum}]
+        set worst [expr {max($worst, abs($second_sum))}]
+    }
+    return $worst
+}
+
 # The second running sum of a second-order shaper's error is its last rounding error
-set first_sum 0.0
-set second_sum 0.0
-set worst 0.0
-foreach duty $duties input $inputs {
-    set first_sum [expr {$first_sum + $duty - $input}]
-    set second_sum [expr {$second_sum + $first_sum}]
-    set worst [expr {max($worst, abs($second_sum))}]
-}
+set worst [second_sum $duties $inputs]
 report [expr {$worst <= 0.5 + 1e-9}] shaper_second_order [format "second running sum of the error within %.4f" $worst]
-set first_order [spectrum::shape $inputs {1}]
-set first_sum 0.0
-set second_sum 0.0
-set worst 0.0
-foreach duty $first_order input $inputs {
-    set first_sum [expr {$first_sum + $duty - $input}]
-    set second_sum [expr {$second_sum + $first_sum}]
-    set worst [expr {max($worst, abs($second_sum))}]
-}
+set worst [second_sum [spectrum::shape $inputs {1}] $inputs]
 report [expr {$worst > 1.0}] shaper_first_order_differs [format "a first-order loop reaches %.2f" $worst]
 expect_error shaper_overload {spectrum::shape [spectrum::sine_duties 4096 37 0.0]} "overloaded at frame"
 expect_error shaper_garbled {spectrum::shape {4.0 4.2 x 4.1}} "frame 2 has an input that is not a number"

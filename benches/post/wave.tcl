@@ -202,6 +202,15 @@ proc wave::tone {wave column start stop frequency} {
     return [expr {2.0 * hypot($real, $imaginary) / ($stop - $start)}]
 }
 
+# Stop unless the run's environment names every variable listed
+proc wave::environment {names} {
+    foreach name $names {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+}
+
 # Run a figure script's main procedure on its run folder, when it is the script run
 proc wave::run {name command} {
     if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} {

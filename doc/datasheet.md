@@ -50,7 +50,7 @@ The DSP changes the duty only at frame boundaries. A frame of duty k holds din h
 | Reference current sunk at iref | | 25 | | uA |
 | Load on each output (next stage) | | 2 | | pF |
 
-The reference and the clock come from the SoC. The reference gate line holds about 600 pF and settles about 50 us after power-up, so the output is valid only after that time.
+The reference and the clock come from the SoC. The reference gate line carries about 750 pF of gate capacitance (an estimate from the gate area) and settles somewhat over 50 us after the reference current starts, so the output is valid only after that time.
 
 ## Electrical characteristics
 
@@ -118,7 +118,7 @@ The step response and the settled codes come from the whole macro at tt on the e
 
 ## Production trim
 
-The full scale of a part depends on its loads, which spread by about ±15% over the process, and on the reference current. You trim every part once at 1.8 V and 25 C.
+The full scale of a part depends on its loads, which move it by about 14% either way over the corners, and on the reference current. You trim every part once at 1.8 V and 25 C.
 
 1. Set the trim code to 64 and hold din high until the output settles. Read v(outp) - v(outn).
 2. Hold din low and read v(outp) - v(outn) again.
@@ -136,7 +136,7 @@ The procedure stops with a message and no code on a missing, repeated or garbled
 
 ## Using the model
 
-models/firdac.sv is a real-number SystemVerilog model of the macro with its ports (clk, din, trim[6:0], and outp and outn as real voltages). At every falling clock edge it shifts din into a 20-bit register. Tap k steers its current I_k into outn for a 1 and into outp for a 0, every current is scaled by W(64)/W(c) for the trim code c, and each output is vdd - R I. The trim law is W(c) = W_0 + the units of every set bit. The model reads its parameters at time zero from a text file, named by its PARAMETERS parameter or by the plusarg `+firdac_parameters=FILE`:
+models/firdac.sv is a real-number SystemVerilog model of the macro with its ports (clk, din, trim[6:0], and outp and outn as real voltages). At every falling clock edge it shifts din into a 20-bit register. Tap k steers its current I_k into outn for a 1 and into outp for a 0, every current is scaled by W(64)/W(c) for the trim code c, and each output is vdd - R I. The trim law is W(c) = W_0 + the units of every set bit. The model reads its parameters at time zero from a text file, named by its PARAMETERS parameter or by the plusarg `+firdac_parameters=FILE`. This one was measured at tt on the core's schematic:
 
 ```
 vdd 1.8
@@ -151,7 +151,9 @@ bit_units 0 0.9987
 bit_units 6 63.92
 ```
 
-Every name must appear once and every value must be positive, or the model stops with $fatal. The model bench (`signoff sim signoff/firdac.toml model`) writes such a file at each corner, model.params in its run folder, from DC runs of the core and loads. It runs in Icarus Verilog (`iverilog -g2012`) and compiles in Verilator. The model holds the settled levels only: it has no output pole, no noise, no supply or temperature dependence of its own and no power-up settling of the reference, so use it for the filter's response, spectra, trim and system-level checks, not for timing or noise.
+Every name must appear once and every value must be positive, or the model stops with $fatal. The model bench (`signoff sim signoff/firdac.toml model`) writes such a file at each corner, model.params in its run folder, from DC runs of the core and loads. It reads each tap alone at code 64, every tap at once at code 0 and at each single trim bit for the trim law, and each load at 100 uA. The model runs in Icarus Verilog (`iverilog -g2012`) and compiles in Verilator. benches/model_tb.sv shows how to drive it from a file of bits.
+
+The model gives the settled levels only. It has no output pole, no noise, no supply or temperature dependence of its own and no power-up settling of the reference, so use it for the filter's response, spectra, trim and system-level checks, and not for timing or noise.
 
 ## Layout
 

@@ -56,6 +56,8 @@ The core is drawn by layout/dac_core.tcl and signed off on its merged extraction
 
 **Capacitance on inner nets.** Magic writes capacitors of a few aF on the inner nets of units where wiring crosses a finger gap. The merge moves each to its unit's source, because the two lower fingers work in triode and hold the inner nets close to it, and drops those that then close on one net. On the core that moved 94.6 fF and dropped 89.3 fF of 18,952 fF (`make extract`).
 
+**Extraction spent its time in netgen.** `signoff extract` took 6.4 min, nearly all of it one netgen match that gives the flat netlist the schematic's net names and port order, and the two configurations could not start before it ended. The core is now extracted by layout/extract.tcl, Magic's flat C-only extraction of the written GDS (9.4 s), and the merge takes the port order from the schematic and checks that every port is a labelled net of the extraction. `make extract` takes 38 s. The merged netlist holds the same 2928 units in 28 instances, 90 folded lines and 18,863.113 fF as before, with Magic's own names on the unlabelled nets, and `signoff run signoff/dac_core.toml` passed DRC, LVS, pex and its rows on it.
+
 **Unit cells written into the project root.** Magic saves the unit cells into its working folder, so the first script left .mag files beside the Makefile, and saving them under a path broke the cells that followed. The script now works inside build/layout.
 
 ## Model
@@ -67,6 +69,8 @@ The model (models/firdac.sv) takes its tap currents, trim law and loads from DC 
 **Supply check without the load currents.** The block deck checks the supply current at every operating point, as the other core decks do, to catch a gate line that did not settle. The deck also sinks 100 uA from each of a second pair of loads, which the first expected current left out, so every point was refused. The 200 uA are now part of the expected current.
 
 **Parameter files read too loosely.** `$sscanf` with `%f` took "1e-05x" as 1e-05 and "3.5" as tap 3 with a current of 0.5, in both Icarus and Verilator. The model now splits each line into words and checks every number itself before it converts it. Icarus 12, the Debian package, also rejected `continue`, `$fgets` into a string and methods on a queue element, which Icarus 13 accepts. The model avoids all three, and the tests run it in both.
+
+**Testbench ran on after the last bit.** In Verilator 5.032, the Debian package, the testbench's read loop went on after `$finish` at the end of the bit file and stopped on the next character it read as a bad bit. The loop now ends on end of file and only then calls `$finish`. Verilator 5.046 and both Icarus versions had stopped at once.
 
 **Model against transistors.** At tt the codes 0/8 and 8/8 agree within 0.05 mV. The codes in between lie 0.2 to 0.36 mV above the model on transistors, the charge of the switching edges, which the model leaves out. That gives error_pct = 0.0446% at tt on the schematic against the 0.2% limit.
 
