@@ -20,7 +20,7 @@ The coefficients are the three-fold convolution of an 8-tap moving average with 
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every row simulates the drawn core from its merged extraction (build/merged/dac_core.spice), with the clock generator, the delay line and the loads from their schematics, which are not drawn. signoff words each status "on the schematic" because of those undrawn blocks. The model row compares the real-number model, with its parameters from DC runs of the extracted core and the loads at the same corner, with the nine settled codes of the whole macro. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model.
+The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every row simulates the drawn core from its merged extraction (build/merged/dac_core.spice), with the clock generator, the delay line and the loads from their schematics, which are not drawn. signoff words each status "on the schematic" because of those undrawn blocks. The model row compares the real-number model, with its parameters from DC runs of the extracted core and the loads at the same corner, with the nine settled codes of the whole macro. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model. Both configurations ended that run with SIGNOFF PASS. The stretch row gates nothing and stays listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in C
 | Lowest part, below 800 mV, that code 0 still trims | at least 20 | 20.148 | % | tt | 20.148 | 20.148 | met on the schematic |
 | Highest part, above 800 mV, that code 127 still trims | at least 20 | 20.201 | % | tt | 20.201 | 20.201 | met on the schematic |
 
-The drawn core has a configuration of its own, signoff/dac_core.toml, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS and the extraction of dac_core, and holds the core alone at tt, ss_cold, ff_hot and sf_cold (sf, 1.62 V, 0 C) to two rows of the design's own. In the same CI run it passed DRC with no error and LVS with 8,874 devices matched, and its rows gave these figures on the merged extraction.
+The drawn core has a configuration of its own, signoff/dac_core.toml, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS and the extraction of dac_core, and holds the core alone at tt, ss_cold, ff_hot and sf_cold (sf, 1.62 V, 0 C) to two rows of the design's own. In the same CI run it passed DRC with no error, LVS with 8,874 devices matched and both of its planted faults, and its rows gave these figures on the merged extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Run the whole macro at typical (the core is drawn and extracted first, then the 
 make sim
 ```
 
-Run the tests of the project's own scripts, draw and extract the core, then run `signoff run` on every configuration in `signoff/`, side by side (about 30 minutes on 8 cores):
+Run the tests of the project's own scripts, draw and extract the core, then run `signoff run` on every configuration in `signoff/`, side by side (26 minutes on 8 cores in CI):
 
 ```
 make test

@@ -119,20 +119,26 @@ The schematic column is from single-threaded `signoff sim` runs of the first cut
 | trim_switch | 2.6 s | 2 s | |
 | clock_gen | 12 s | 14 s | |
 | delay_line | 57 s | 48 s | |
+| model | 130 s | 207 to 215 s | 10 min |
 
-The slowest residue samples run past their 1.5 min budget while the average stays within it. The drawn core costs more in the checks around the benches than in the benches. Each netlist match of the core against its schematic takes netgen 4.5 to 6.5 min on one thread, because the 2928 units in parallel sets are symmetries that it breaks one at a time (see Drawn core). The other steps take seconds to a minute. The same CI run gave these times.
+The model row is from the CI run of the model's landing (see below). Its schematic figure is the single `signoff sim` at tt, and both are wall times of three transients side by side with the block run beside them.
+
+The slowest residue samples run past their 1.5 min budget while the average stays within it. The drawn core costs more in the checks around the benches than in the benches. Each netlist match of the core against its schematic takes netgen 4.5 to 7.5 min on one thread, because the 2928 units in parallel sets are symmetries that it breaks one at a time (see Drawn core). The CI run of the model's landing (`bash .ci/run` on a clean clone with an empty HOME, exit 0) gave these times.
 
 | Step | Time | Where |
 |---|---|---|
-| `make layout` | 31 s | Magic, one thread |
-| `make extract` | 6.4 min | `signoff extract`, of which one netgen match is nearly all, and 3 s of merge |
-| DRC | 32 s | signoff/dac_core.toml, the kit's KLayout deck and Magic's full rules |
-| LVS | 353 s | signoff/dac_core.toml, one match |
-| pex | 351 s | signoff/dac_core.toml, beside LVS, one match of the merged netlist |
-| the core's rows | 355 s | signoff/dac_core.toml, beside LVS, DC runs at 4 corners after a match |
-| layout fault | 52 s | redraw and LVS of the patched script, which fails early |
-| extraction and matches of the macro's run | 10.4 min | signoff/firdac.toml, two matches one after the other before any bench |
-| benches of the macro's run | 9.7 min | signoff/firdac.toml, on 8 cores |
-| crossed-taps fault | 117 s | signoff/firdac.toml, the step bench on the core's schematic, clean and patched |
+| packages, unit tests, `make layout` and `make extract` | 62 s | one thread each, before the configurations start |
+| DRC, LVS, pex and the core's rows | 5.4 min | signoff/dac_core.toml, beside the macro's matches |
+| model fault | 6.0 min | signoff/dac_core.toml, the model bench at three corners on the core's schematic, clean and patched |
+| layout fault | 74 s | signoff/dac_core.toml, redraw and LVS of the patched script, beside the clean model run |
+| matches of the macro's run | 11.8 min | signoff/firdac.toml, the merged netlist (4.3 min) and then the extraction (7.5 min) against the schematic |
+| benches of the macro's run | 12.0 min | signoff/firdac.toml, on 8 cores |
+| crossed-taps fault | 90 s | signoff/firdac.toml, the step bench on the core's schematic, clean and patched |
 
-The whole CI run took 29.2 min on 8 cores and 104 CPU-min. The two configurations run side by side, so the core's own 7 min sit under the macro's run. The first CI run of the drawn core took 36 min, because the crossed-taps fault reran the step bench on the extraction and so repeated the macro's two matches (644 s). The fault now runs the step bench on the core's schematic. The crossed taps lie outside the core, so the schematic catches them as well.
+The whole run took 26.4 min on 8 cores and 155 CPU-min. The two configurations run side by side, so the core's own 11.4 min, its model fault included, sit under the macro's netlist matches.
+
+**Model fault beside the macro's matches.** The model fault reruns the model bench at three corners twice, once clean and once patched, about 6 min of wall time on 8 cores. Held in the macro's configuration it would run after the macro's benches, and the whole run would have come to about 32 min. It is held in the core's configuration, whose run ends while netgen still compares the macro's netlists on one thread, so the fault takes cores that would stand idle. The patch touches only the top level, which both configurations read from the same tree.
+
+**Extraction before the runs.** Until the model landed, `make extract` spent 6.4 min in the netgen match of `signoff extract` before either configuration could start. With Magic's own extraction it takes 38 s (see Drawn core).
+
+The previous CI run, of the drawn core's landing, took 29.2 min on 8 cores and 104 CPU-min. The first CI run of the drawn core took 36 min, because the crossed-taps fault reran the step bench on the extraction and so repeated the macro's two matches (644 s). The fault now runs the step bench on the core's schematic. The crossed taps lie outside the core, so the schematic catches them as well.
