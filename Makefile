@@ -3,6 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: sim test unit signoff plots clean tools layout layout-plot extract crossings records
 
@@ -55,7 +56,7 @@ clean:
 
 # Extract the drawn core and merge its fingers into units and folded devices
 extract: layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl
+	$(MAGIC) layout/extract.tcl
 	@mkdir -p build/merged
 	tclsh layout/merge.tcl build/extracted/dac_core.spice build/merged/dac_core.spice analog/dac_core.spice dac_core
 
@@ -93,7 +94,7 @@ build/crossings/trim/%.log: benches/crossings.toml
 # Draw the matched core
 layout:
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_core.tcl
+	$(MAGIC) layout/dac_core.tcl
 
 # Draw the picture of the drawn core
 layout-plot: layout

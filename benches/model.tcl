@@ -11,6 +11,10 @@ namespace eval model_bench {
     variable full_scale 0.8
     variable read_code 64
     variable nominal_base 251.0
+    variable law_codes {0 1 2 4 8 16 32 64}
+
+    # The first bit is launched 1 ns after the first rising clock edge at 10 ns.
+    variable start 11e-9
 
     # The nine codes run as three transients side by side, each flushing its own line.
     variable chunks {{0 1 2} {3 4 5} {6 7 8}}
@@ -203,6 +207,7 @@ proc model_bench::write_block_deck {path supply} {
     global env
     variable coefficients
     variable read_code
+    variable law_codes
     set taps [llength $coefficients]
     set lines [list "dac_core and load, static gates, block figures for the model" ""]
     lappend lines ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ""
@@ -258,7 +263,7 @@ proc model_bench::write_block_deck {path supply} {
     for {set k 1} {$k <= $taps} {incr k} {
         lappend lines "alter vtap$k dc = $supply" "alter vtapb$k dc = 0"
     }
-    foreach code {0 1 2 4 8 16 32 64} {
+    foreach code $law_codes {
         for {set bit 0} {$bit < 7} {incr bit} {
             lappend lines "alter vbit$bit dc = [expr {($code >> $bit) & 1 ? $supply : 0}]"
         }
@@ -280,11 +285,12 @@ proc model_bench::write_block_deck {path supply} {
 # Collect the readings files that the block deck wrote into reading lines
 proc model_bench::collect_readings {folder} {
     variable coefficients
+    variable law_codes
     set names {}
     for {set k 1} {$k <= [llength $coefficients]} {incr k} {
         lappend names "tap $k"
     }
-    foreach code {0 1 2 4 8 16 32 64} {
+    foreach code $law_codes {
         lappend names "code $code"
     }
     lappend names load_p load_n
@@ -310,6 +316,7 @@ proc model_bench::write_macro_deck {path codes wave} {
     global env
     variable root
     variable period
+    variable start
     set bits [bits $codes]
     set lines [list "FIR-DAC, duty codes [join $codes {, }] for the model bench" ""]
     lappend lines ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"
@@ -317,7 +324,7 @@ proc model_bench::write_macro_deck {path codes wave} {
         ".include [file join $root analog firdac.spice]" ""
 
     lappend lines "* timing" ".param period = [expr {$period * 1e9}]n" ".param edge = 0.5n" \
-        ".param first_rise = 10n" ".param start = {first_rise + 1n}" ""
+        ".param first_rise = 10n" ""
 
     # Launch every bit just after its rising clock edge
     lappend lines "* bits, launched after each rising edge"
@@ -326,7 +333,7 @@ proc model_bench::write_macro_deck {path codes wave} {
     set clock 0
     foreach bit $bits {
         if {$bit != $level} {
-            set time [expr {11e-9 + $clock * $period}]
+            set time [expr {$start + $clock * $period}]
             lappend points [format %.6e $time] [expr {$level ? "vdd" : 0}]
             lappend points [format %.6e [expr {$time + 0.5e-9}]] [expr {$bit ? "vdd" : 0}]
             set level $bit
@@ -340,7 +347,7 @@ proc model_bench::write_macro_deck {path codes wave} {
     lappend lines "vdin din_drive 0 pwl([join $pairs { }])" "rdin din_drive din 200" ""
 
     lappend lines ".include [file join $root benches include macro.sp]"
-    set stop [expr {11e-9 + [llength $bits] * $period + 2e-9}]
+    set stop [expr {$start + [llength $bits] * $period + 2e-9}]
     lappend lines [format ".tran 0.5n %.6e 0 10n" $stop] ""
     lappend lines ".control" "linearize v(outp) v(outn)" "let diff = v(outp) - v(outn)" \
         "wrdata $wave diff" ".endc" ".end"
@@ -419,9 +426,7 @@ proc model_bench::model_levels {folder name codes parameters} {
 proc model_bench::main {folder} {
     global env
     variable chunks
-    variable coefficients
-    variable read_code
-    variable full_scale
+    variable start
 
     # Check the environment
     wave::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER}
@@ -460,7 +465,7 @@ proc model_bench::main {folder} {
     foreach codes $chunks {
         set name codes_[join $codes ""]
         set wave [wave::read ${name}_wave.txt]
-        lappend transistor {*}[wave_levels $wave 11e-9 [llength $codes]]
+        lappend transistor {*}[wave_levels $wave $start [llength $codes]]
         lappend model {*}[model_levels . $name $codes model.params]
     }
     foreach code [concat {*}$chunks] a $transistor b $model {
