@@ -21,10 +21,10 @@ elltapfir is a hard-macro audio output DAC for the headset path of an SoC on SKY
 - 1-bit PWM input at 12.288 MHz in frames of 8 clocks, so the 1.536 MHz carrier and its harmonics fall on nulls of the filter
 - 20-tap FIR reconstruction filter with the coefficients 3, 6, 10, 15, 21, 28, 36, 42, 46, 48, 48, 46, 42, 36, 28, 21, 15, 10, 6, 3 (sum 510), the three-fold convolution of an 8-tap moving average with its unit end taps removed
 - 800 mV differential full scale from 200 uA of tail current into two 1.97 kOhm res_high_po loads
-- 7-bit binary trim of the reference mirror over about ±20% in steps under 0.4%, set in production to within ±0.5%
+- 7-bit binary trim of the reference mirror over about ±20% in steps under 0.4%, set in production to within ±0.5% (trim rows in the table below)
 - Every mirror device is one identical long-channel unit (three 0.5/20 um fingers in series), so the mirror ratio and the trim law hold at every corner
-- Single supply of 1.62 V to 1.98 V, 0 C to 85 C, about 0.25 mA
-- Core of 404.7 um by 631.3 um (0.2555 mm2), DRC- and LVS-clean
+- Single supply of 1.62 V to 1.98 V, 0 C to 85 C, about 0.25 mA (supply current row in the table below)
+- Core of 404.7 um by 631.3 um (0.2555 mm2, `make layout`), DRC- and LVS-clean in the same CI run as the table below
 - Real-number SystemVerilog model with per-tap currents and the measured trim law
 
 ## Pins
