@@ -115,18 +115,11 @@ if vn <= 0 or vn > 1m
   quit 1
 end
 
-* Stop when the poly loads are silent, because the kit's resistor models can lose their noise.
-let load_noise = 0
-let load_noise = sqrt("onoise_total_r.xload.xloadp.x0.rbody"^2 + "onoise_total_r.xload.xloadp.x0.rhead"^2 + "onoise_total_r.xload.xloadn.x0.rbody"^2 + "onoise_total_r.xload.xloadn.x0.rhead"^2)
-echo noise of both loads $&load_noise V
-if load_noise < 0.1u
-  echo error: the loads make no noise
-  quit 1
-end
-
-* hand the noise to the figure script
+* hand the noise and every device's share of it to the figure script
+* The shares keep the devices' own names, so the figure script finds the loads' devices in the
+* schematic and in a drawn netlist alike.
 echo "total $&vn" > noise_totals.txt
-echo "loads $&load_noise" >> noise_totals.txt
+print all > noise_contributions.txt
 
 * hand the density to the plots
 * Read it from noise1, because the analysis leaves the plot of the totals current.

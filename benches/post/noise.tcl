@@ -22,11 +22,31 @@ proc noise::check_loads {total loads} {
     }
 }
 
+# Noise of the loads from the shares of their devices
+# Each device's own total is taken, not its thermal and flicker parts.
+proc noise::loads {path} {
+    set squares 0.0
+    set devices 0
+    foreach {number fields} [wave::lines $path "noise contributions file"] {
+        lassign $fields name equals value
+        if {[llength $fields] != 3 || $equals ne "=" || ![wave::finite $value]} {
+            error "$path line $number is garbled: '[join $fields]'"
+        }
+        if {[string match {onoise_total_*.xload.*} $name] && ![regexp {_(thermal|1overf)$} $name]} {
+            set squares [expr {$squares + $value * $value}]
+            incr devices
+        }
+    }
+    if {$devices == 0} {
+        error "$path names no device of the loads"
+    }
+    return [expr {sqrt($squares)}]
+}
+
 # Print the figures for a run folder
 proc noise::main {folder} {
-    set totals [wave::params [file join $folder noise_totals.txt] {total loads}]
-    set total [dict get $totals total]
-    set loads [dict get $totals loads]
+    set total [dict get [wave::params [file join $folder noise_totals.txt] {total}] total]
+    set loads [loads [file join $folder noise_contributions.txt]]
     set range [dynamic_range $total]
     check_loads $total $loads
     puts [format "loads give %.3f uV" [expr {1e6 * $loads}]]

@@ -1,4 +1,4 @@
-# Picture of the drawn core
+# Picture of the drawn blocks
 
 import sys
 
@@ -9,6 +9,7 @@ import klayout.lay as lay
 LAYERS = [
     ((64, 20), 0xd0c060, 0, "nwell"),
     ((65, 20), 0x40a040, 0, "diffusion"),
+    ((65, 44), 0x206020, 0, "tap"),
     ((66, 20), 0xd03030, 0, "poly"),
     ((67, 20), 0x9060c0, 1, "local interconnect"),
     ((68, 20), 0x3070e0, 0, "metal1"),
@@ -17,13 +18,11 @@ LAYERS = [
     ((200, 0), 0x000000, 0, "caption"),
 ]
 
+# Enlarge a smaller block until it stands at least this part of the first one's height
+SMALLEST_PART = 0.4
 
-def main(arguments):
-    if len(arguments) != 2:
-        sys.exit("usage: layout.py GDS PNG")
-    gds, png = arguments
 
-    # Read the layout
+def read_top(gds):
     layout = db.Layout()
     try:
         layout.read(gds)
@@ -32,23 +31,64 @@ def main(arguments):
     tops = layout.top_cells()
     if len(tops) != 1:
         sys.exit(f"layout.py: {gds} has {len(tops)} top cells, not one")
-    top = tops[0]
-    box = top.dbbox()
-    print(f"layout.py: {top.name} is {box.width():.1f} um by {box.height():.1f} um")
+    return layout, tops[0]
 
-    # Name the generator under the core
+
+def main(arguments):
+    if len(arguments) < 2:
+        sys.exit("usage: layout.py GDS [GDS ...] PNG")
+    sources, png = arguments[:-1], arguments[-1]
+
+    # Place the blocks side by side, each with its caption below it
+    # The blocks' own labels are left out, because a magnified block would magnify them.
+    layout = db.Layout()
+    picture = layout.create_cell("picture")
     caption = layout.layer(200, 0)
-    text = db.DText(f"drawn by doc/plots/layout.py from {gds}", box.left, box.bottom - 0.03 * box.height())
-    top.shapes(caption).insert(text)
+    captions = []
+    x = 0.0
+    first_height = None
+    for gds in sources:
+        source, top = read_top(gds)
+        box = top.dbbox()
+        print(f"layout.py: {top.name} is {box.width():.1f} um by {box.height():.1f} um")
+        if first_height is None:
+            first_height = box.height()
+        scale = 1
+        while scale * box.height() < SMALLEST_PART * first_height:
+            scale += 1
+        for layer in source.layer_indexes():
+            source.clear_layer(layer, db.Shapes.STexts)
+        cell = layout.create_cell(top.name)
+        cell.copy_tree(top)
+        shift = db.DVector(x - scale * box.left, -scale * box.bottom)
+        picture.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(scale, 0, False, shift)))
+        words = f"{top.name}, {box.width():.1f} um by {box.height():.1f} um"
+        if scale > 1:
+            words += f", drawn {scale} times larger"
+        captions.append((words, x, -0.03 * first_height))
+        x += scale * box.width() + 0.15 * first_height
+    captions.append((f"drawn by doc/plots/layout.py from {' and '.join(sources)}", 0.0, -0.08 * first_height))
+
+    # Write the captions
+    # Texts take no room in a cell's box, so the frame is widened to the longest caption
+    # at an estimated character width.
+    box = picture.dbbox()
+    text_size = first_height / 60
+    for words, left, bottom in captions:
+        picture.shapes(caption).insert(db.DText(words, left, bottom))
+        box.right = max(box.right, left + 0.8 * text_size * len(words))
+    box.bottom = min(box.bottom, -0.08 * first_height - text_size)
 
     # Load it into a view without a window
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.set_config("default-text-size", str(box.width() / 60))
+    view.set_config("default-text-size", str(text_size))
+    view.set_config("apply-text-trans", "false")
     view.set_config("text-font", "1")
     index = view.show_layout(layout, False)
+    view.active_cellview().cell = picture
     view.max_hier()
     for (layer, datatype), colour, pattern, name in LAYERS:
         properties = lay.LayerPropertiesNode()
@@ -59,14 +99,14 @@ def main(arguments):
         properties.dither_pattern = pattern
         properties.name = name
         view.insert_layer(view.end_layers(), properties)
-    frame = box.enlarged(0.1 * box.width(), 0.06 * box.height())
+    frame = box.enlarged(0.05 * box.width(), 0.06 * box.height())
     view.zoom_box(frame)
 
     # Save the picture, labelled with its generator
     height = 900
     width = int(height * frame.width() / frame.height()) + 1
     view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
-    print(f"layout.py wrote {png} ({width} x {height} pixels) from {gds}")
+    print(f"layout.py wrote {png} ({width} x {height} pixels) from {' and '.join(sources)}")
 
 
 if __name__ == "__main__":
