@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 # Check the machine and install the Debian packages that the runs use
 tools:
-	tools/packages.sh tcl iverilog verilator -- ngspice signoff magic netgen klayout iverilog vvp verilator
+	tools/packages.sh tcl iverilog verilator gnuplot-nox -- ngspice signoff magic netgen klayout iverilog vvp verilator gnuplot
 
 # Run the whole macro at typical
 sim: tools extract
@@ -28,6 +28,9 @@ unit: tools
 	tclsh tests/datasheet_test.tcl
 	tclsh tests/plots_test.tcl
 	tclsh tests/records_test.tcl
+	tclsh tests/load_test.tcl
+	tclsh tests/mute_test.tcl
+	tclsh tests/powerup_test.tcl
 
 # Run the configurations side by side, each printing its report when it ends
 # The core's netlist match takes minutes in each run, so running them one after the
@@ -46,7 +49,6 @@ $(RUNS_OF_CONFIGS): run-%:
 # Leave the corners to the rows, which cover all three, because the reach rows hold at tt
 # only and would stop make at the other two.
 plots: sim
-	tools/packages.sh gnuplot-nox --
 	$(SIGNOFF) sim signoff/firdac.toml trim_sweep noise -j 3 --out $(RUNS)/firdac.curves
 	tclsh doc/plots/plot.tcl $(RUNS)/firdac.sim/spec/step/tt $(RUNS)/firdac.sim/spec/codes/tt doc/plots
 	tclsh doc/plots/curves.tcl $(RUNS)/firdac.curves doc/plots "extracted core"
@@ -62,7 +64,7 @@ extract: layout
 
 # Crossed corners, outside CI
 CROSSINGS := ss_cold_high ss_hot ff_hot_low ff_cold_high ss_cold_rclow ff_hot_rchigh sf_cold fs_cold
-CROSSING_BENCHES := step noise trim_sweep delay_line trim_switch taps clock_gen trim
+CROSSING_BENCHES := step noise trim_sweep delay_line trim_switch switch_edge taps clock_gen trim
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
 
 # Run every short bench once at each crossed corner, keeping every log
@@ -91,20 +93,20 @@ build/crossings/trim/%.log: benches/crossings.toml
 	@grep -Eq "^trim [^:]*: [a-z0-9_]+=[-0-9.]" $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
-# Draw the matched core
+# Draw the matched core and the loads
 layout:
 	@mkdir -p build/layout
 	$(MAGIC) layout/dac_core.tcl
+	$(MAGIC) layout/load.tcl
 
-# Draw the picture of the drawn core
+# Draw the picture of the drawn core and loads
 layout-plot: layout
-	$(PYTHON_EXE) doc/plots/layout.py build/layout/dac_core.gds doc/plots/layout.png
+	$(PYTHON_EXE) doc/plots/layout.py build/layout/dac_core.gds build/layout/load.gds doc/plots/layout.png
 
 # Long records on the model, outside CI
 # The model bench exits 1 on a missed row, so its status goes into its log and the records
 # still run on whatever parameters it left.
 records: tools
-	tools/packages.sh gnuplot-nox --
 	@rm -rf build/records
 	@mkdir -p build/records
 	@echo "signoff sim signoff/firdac.toml model --schematic --out build/records/model"

@@ -1,9 +1,13 @@
 * Dynamic delay stage
-.subckt delay_stage d q tap tapb ph1 ph1b ph2 ph2b vdd vss
+.subckt delay_stage d q tap tapb ph1 ph1b ph2 ph2b muted mutedb rest vdd vss
 
 * Master gate, open while clk is high
 xm1n d ph1 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, cuts off-state leakage at ff_hot
 xm1p d ph1b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, cuts off-state leakage at ff_hot
+
+* Mute pull, n1 to rest while muted
+xr1n n1 muted rest vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the master gate
+xr1p n1 mutedb rest vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, a minimum length leaks a stored 0 away at ff_hot
 
 * Master inverter
 xi1n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one gate

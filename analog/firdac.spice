@@ -1,13 +1,13 @@
 * FIR-DAC macro
 
-.subckt firdac clk din trim0 trim1 trim2 trim3 trim4 trim5 trim6 iref outp outn vdd vss
+.subckt firdac clk din mute trim0 trim1 trim2 trim3 trim4 trim5 trim6 iref outp outn vdd vss
 
 * clock and delay line
-xclock clk ph1 ph1b ph2 ph2b vdd vss clock_gen
+xclock clk mute ph1 ph1b ph2 ph2b muted mutedb vdd vss clock_gen
 xline din
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20
 + tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 tapb17 tapb18 tapb19 tapb20
-+ ph1 ph1b ph2 ph2b vdd vss delay_line
++ ph1 ph1b ph2 ph2b muted mutedb vdd vss delay_line
 
 * matched core and loads
 xcore

@@ -16,12 +16,16 @@ rclk clksrc clk 200
 vdin dinsrc 0 0
 rdin dinsrc din 200
 
-xgen clk ph1 ph1b ph2 ph2b vdd 0 clock_gen
+* Mute held low through a 200 Ohm source
+vmute mutesrc 0 0
+rmute mutesrc mute 200
+
+xgen clk mute ph1 ph1b ph2 ph2b muted mutedb vdd 0 clock_gen
 xline din tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20
 + tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10
 + tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 tapb17 tapb18 tapb19 tapb20
-+ ph1 ph1b ph2 ph2b vdd 0 delay_line
++ ph1 ph1b ph2 ph2b muted mutedb vdd 0 delay_line
 
 * Start in phase 2
 .nodeset v(ph1)=0 v(ph1b)={vdd} v(ph2)={vdd} v(ph2b)=0

@@ -8,20 +8,26 @@ module model_tb;
 
     logic clk = 0;
     logic din = 0;
+    logic mute = 0;
     logic [6:0] trim;
     real outp, outn;
 
     string bits_path, parameters_path;
     int code, file, clock, status;
+    int mute_clock = -1, mute_high_clock = -1, release_clock = -1, release_high_clock = -1;
     bit ended = 0;
     byte bit_char;
 
-    firdac #(.PARAMETERS("")) dut (.clk, .din, .trim, .outp, .outn);
+    firdac #(.PARAMETERS("")) dut (.clk, .din, .mute, .trim, .outp, .outn);
 
-    // Take the bit file, the parameter file and the trim code
+    // Take the bit file, the parameter file, the trim code and the clocks that change mute
     initial begin
         if (!$value$plusargs("bits=%s", bits_path)) $fatal(1, "model_tb: no +bits=FILE");
         if (!$value$plusargs("trim=%d", code)) code = 64;
+        void'($value$plusargs("mute=%d", mute_clock));
+        void'($value$plusargs("mute_high=%d", mute_high_clock));
+        void'($value$plusargs("release=%d", release_clock));
+        void'($value$plusargs("release_high=%d", release_high_clock));
         if (code < 0 || code > 127) $fatal(1, "model_tb: trim code %0d is outside 0 to 127", code);
         trim = code[6:0];
         file = $fopen(bits_path, "r");
@@ -30,6 +36,25 @@ module model_tb;
 
     // Run the clock
     always #(PERIOD / 2) clk = ~clk;
+
+    // Set mute and print the outputs 1 ns later, in the same half clock
+    task automatic set_mute(input logic level);
+        mute = level;
+        #1 $display("probe %0d %b %b %.9f %.9f", clock - 1, mute, clk, outp, outn);
+    endtask
+
+    // Raise or release mute a quarter clock after the edge that follows sample N
+    always @(negedge clk) begin
+        #(PERIOD / 4);
+        if (clock == mute_clock + 1) set_mute(1);
+        if (clock == release_clock + 1) set_mute(0);
+    end
+
+    always @(posedge clk) begin
+        #(PERIOD / 4);
+        if (clock == mute_high_clock + 1) set_mute(1);
+        if (clock == release_high_clock + 1) set_mute(0);
+    end
 
     // Print the settled outputs, then launch the next bit at the rising edge
     always @(posedge clk) begin

@@ -5,7 +5,7 @@ namespace eval datasheet {
     variable end "<!-- end of electrical characteristics -->"
 
     # Rows of blocks that are not drawn are simulated from their schematics alone.
-    variable schematic_benches {clock_gen delay_line}
+    variable schematic_benches {clock_gen delay_line release}
 }
 
 # Read the [[spec]] rows of configuration files in their order
@@ -179,9 +179,9 @@ proc datasheet::table {rows values} {
         if {$bench in $schematic_benches} {
             set netlist "schematic"
         } elseif {$bench eq "model"} {
-            set netlist "model against extracted core"
+            set netlist "model against extracted core and loads"
         } else {
-            set netlist "extracted core"
+            set netlist "extracted core and loads"
         }
         lappend lines "| [dict get $row about] | [number $least] | [number $typical] | [number $greatest] | $unit | [limit $row] | $netlist |"
     }

@@ -107,3 +107,63 @@ The layout, extraction and model parts of the plan were reviewed once more again
      - moderate
      - The layout labels drain1 to drain20 and gate0 to gate6, and the merge keeps every labelled name.
      - ``trim_switch`` on the extracted core
+
+Whole macro drawn
+-----------------
+
+The plan to draw every block and assemble the macro was reviewed before its work started, with a one-point operating point through the kit's combined models and a clock generator transient with a heavier phase load. The findings on the assembly itself are taken up with the top level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A mirror unit of one 0.5/60 um finger, meant to shorten netgen's matches, has no model in the kit's combined library that signoff loads (its nfet_01v8 bins end at L = 20.2 um). The operating point stops with "could not find a valid modelname", so every row on the core would fail.
+     - serious
+     - The unit stays three 0.5/20 um fingers in series. Every new device size gets a one-point ``signoff sim`` operating point before it is adopted.
+     - the operating point of every bench on the core in ``signoff/firdac.toml`` and ``signoff/dac_core.toml``, and the CI time in the design notes
+   * - W5
+     - The trim window is about 3.4 Ohm of 1972 Ohm. A vdd connection through seven mcons, four via1 and ten squares of metal1 adds about 3.7 Ohm, which moves the highest part that code 127 trims from 20.20% to about 19.97%, while CI extracts capacitance only and LVS does not compare resistor bodies.
+     - moderate
+     - Both vdd heads are joined by a short wide strap at the heads, outp and outn are taken at the heads, and each unshared path is held under 0.3 Ohm by its contact and via count. The loads' row adds that computed resistance.
+     - ``load`` in ``signoff/load.toml`` (row load_resistance, with the counts that layout/load.tcl writes), and trim_reach_low and trim_reach_high on the drawn loads
+
+Mute
+----
+
+The mute input was reviewed before it was built, by running the coefficient table against 50% frames resumed at each frame phase, a copy of the clock generator with a NAND input at ff_hot, and a copy of the delay stage with a pull device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The first plan held stages 1 to 10 high. No 50% stream holds ten ones in a row, so after release that block walks through the centre taps and swings the output to +232 to +340 mV for about 20 clocks, 6 to 11 mV in a 20 kHz band, at every power-up. A DC row cannot see it.
+     - serious
+     - The pulls hold the state of 50% frames after the second one of a frame: stages 1, 2, 7 to 10 and 15 to 18 high, the others and the dummy low, 255 of 510 units each way. The stream resumes with the rest of the held frame. The model holds the same pattern.
+     - ``mute`` (row mute_release, the in-band peak after release), the planted fault ``held_pattern`` (stages 1 to 10 held high), and the model testbench's mute case
+   * - M2
+     - An asynchronous release through a NAND of clk and the inverted mute, 1.5 ns before clk falls at ff_hot, gave a runt ph1 of 0.96 V that the window sense never saw, and then both gates conducted together.
+     - serious
+     - mute passes a latch that is transparent only while clk is low, ahead of the clock gating and the pulls, so it is taken and released while clk is low.
+     - ``release`` (rows release_gap and release_runts, mute taken and released at every offset from the clock edges)
+   * - M3
+     - A minimum-length pfet pull-up leaks 13.2 nA at ff_hot when off, and a stored 0 drooped 224 mV over half a clock against the 50 mV row.
+     - moderate
+     - The pull devices are drawn at L = 0.3 um like the master gates.
+     - ``delay_line`` (row dynamic_droop, read on stage 10, whose pull goes to vdd)
+   * - M4
+     - The running stream sits 0.2 to 0.36 mV above the ideal from the charge of its switching edges, while the muted line has none, so a row that holds the muted output against zero cannot show the step that entry and release make.
+     - moderate
+     - One run settles 50% frames, enters mute while clk is low and stops the clock, and the row holds the step from the running level to the muted output.
+     - ``mute`` (row mute_step), given in the datasheet

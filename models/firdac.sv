@@ -7,6 +7,7 @@ module firdac #(
 ) (
     input  logic       clk,
     input  logic       din,
+    input  logic       mute,
     input  logic [6:0] trim,
     output real        outp,
     output real        outn
@@ -16,6 +17,9 @@ module firdac #(
     localparam int TRIM_BITS = 7;
     localparam logic [6:0] READ_CODE = 7'd64;
 
+    // The line's state in 50% frames, 255 of the 510 units on each side
+    localparam logic [TAPS:1] MUTE_PATTERN = 20'b0011_1100_0011_1100_0011;
+
     // Hold the block figures from the parameter file
     real vdd;                          // supply, V
     real load_p, load_n;               // load resistors, Ohm
@@ -24,6 +28,7 @@ module firdac #(
     real bit_units [0:TRIM_BITS-1];    // units that each trim bit adds
 
     logic [TAPS:1] taps;
+    logic muted;
 
     string line;
     string words[$];
@@ -202,13 +207,33 @@ module firdac #(
         void'($value$plusargs("firdac_parameters=%s", path));
         read_parameters(path);
         taps = '0;
+        muted = 0;
         settle();
+        take_mute();
     end
 
-    // Capture din at the falling edge and shift it down the line
+    // Pass mute through the latch while clk is low, and pull the line to the pattern
+    function automatic void take_mute();
+        if (clk !== 1'b0 || mute === muted) return;
+        if (mute !== 1'b0 && mute !== 1'b1) $fatal(1, "firdac: mute is %b while clk is low", mute);
+        muted = mute;
+        if (muted) begin
+            taps = MUTE_PATTERN;
+            settle();
+        end
+    endfunction
+
+    always @(mute) take_mute();
+
+    // Capture din at the falling edge and shift it down the line, unless muted
+    // The latch passes mute only after the edge. The edge that takes a mute still shifts, and the
+    // pattern then overwrites the line. The edge that takes a release does not shift.
     always @(negedge clk) begin
-        taps = {taps[TAPS-1:1], din};
-        settle();
+        if (!muted) begin
+            taps = {taps[TAPS-1:1], din};
+            settle();
+        end
+        take_mute();
     end
 
     // Settle the outputs again on a new trim code

@@ -41,7 +41,7 @@ foreach {case file} {forward values.csv reversed values_reversed.csv} {
     set gap [cells [table_line $table "Conduction gap, both polarities"]]
     report [expr {[lrange $gap 1 3] eq {0.8242 1.144 1.834}}] gap_spread_$case "gave [lrange $gap 1 3], typical the mean of both tt values"
     report [expr {[lindex $gap 6] eq "schematic"}] gap_netlist_$case "gave [lindex $gap 6]"
-    report [expr {[lindex $codes 6] eq "extracted core"}] codes_netlist_$case "gave [lindex $codes 6]"
+    report [expr {[lindex $codes 6] eq "extracted core and loads"}] codes_netlist_$case "gave [lindex $codes 6]"
 }
 set drift [cells [table_line $table "Trimmed drift"]]
 report [expr {[lrange $drift 1 3] eq {-1.12 {} 3.26}}] drift_spread "gave [lrange $drift 1 3], no typical over two temperatures"

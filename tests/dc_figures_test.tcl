@@ -1,14 +1,14 @@
 # DC bench figure tests
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {trim_sweep noise trim_switch} {
+foreach script {trim_sweep noise trim_switch switch_edge} {
     source [file join $root benches post $script.tcl]
 }
 source [file join $root benches trim.tcl]
 set cases [file join $root tests cases dc]
 set scratch [file join $root build tests dc]
 file delete -force $scratch
-file mkdir [file join $scratch empty] [file join $scratch sweep] [file join $scratch noise] [file join $scratch switch]
+file mkdir [file join $scratch empty] [file join $scratch sweep] [file join $scratch noise] [file join $scratch switch] [file join $scratch edge]
 
 source [file join $root tests harness.tcl]
 
@@ -95,27 +95,38 @@ expect_error noise_loads_above_total {noise::check_loads 1.13899e-6 4.80388e-6} 
 expect_error noise_loads_silent {noise::check_loads 4.80388e-6 0.0} "the loads give"
 
 # Noise files
-set names {total loads}
+set names {total}
 expect noise_file_total_uv {expr {1e6 * [dict get [wave::params [file join $cases noise_typical.txt] $names] total]}} 4.80388 1e-6
 expect_error noise_no_file {wave::params [file join $cases no_such_noise.txt] $names} "cannot read"
-expect_error noise_no_loads {wave::params [file join $cases noise_no_loads.txt] $names} "gives no loads"
+expect_error noise_no_total {wave::params [file join $cases noise_no_total.txt] $names} "gives no total"
 expect_error noise_garbled {wave::params [file join $cases noise_garbled.txt] $names} "garbled line"
 expect_error noise_repeated {wave::params [file join $cases noise_repeated.txt] $names} "gives total twice"
-foreach {name reason} {
-    noise_typical ""
-    noise_zero "not positive"
-    noise_negative "not positive"
-    noise_loads_above_total "the loads give"
-    noise_garbled "garbled line"
+
+# Loads' noise from the devices' shares, their own totals only
+expect noise_loads_schematic {noise::loads [file join $cases noise_contributions_schematic.txt]} 1.140175e-6 1e-12
+expect noise_loads_drawn {noise::loads [file join $cases noise_contributions_drawn.txt]} 1.140175e-6 1e-12
+expect noise_loads_large {noise::loads [file join $cases noise_contributions_large.txt]} 5.065570e-6 1e-12
+expect_error noise_loads_none {noise::loads [file join $cases noise_contributions_none.txt]} "names no device of the loads"
+expect_error noise_loads_garbled {noise::loads [file join $cases noise_contributions_garbled.txt]} "line 11 is garbled"
+expect_error noise_loads_no_file {noise::loads [file join $cases no_such_contributions.txt]} "cannot read the noise contributions file"
+foreach {name contributions reason} {
+    noise_typical schematic ""
+    noise_typical drawn ""
+    noise_zero schematic "not positive"
+    noise_negative schematic "not positive"
+    noise_typical large "the loads give"
+    noise_typical none "names no device of the loads"
+    noise_garbled schematic "garbled line"
 } {
     file delete -force [file join $scratch noise]
     file mkdir [file join $scratch noise]
     file copy [file join $cases $name.txt] [file join $scratch noise noise_totals.txt]
+    file copy [file join $cases noise_contributions_$contributions.txt] [file join $scratch noise noise_contributions.txt]
     set script [file join $root benches post noise.tcl]
     if {$reason eq ""} {
-        expect_output noise_script_$name "*noise_uv = 4.8039*dr_db = 95.399*" $script [file join $scratch noise]
+        expect_output noise_script_${name}_$contributions "loads give 1.140 uV*noise_uv = 4.8039*dr_db = 95.399*" $script [file join $scratch noise]
     } else {
-        expect_refusal noise_script_$name $reason $script [file join $scratch noise]
+        expect_refusal noise_script_${name}_$contributions $reason $script [file join $scratch noise]
     }
 }
 
@@ -185,6 +196,40 @@ foreach {name reason} {
 }
 expect_error trim_log_empty {trim_bench::swing [trim_bench::readings "" trimmed.sp] 25 trimmed.sp} "printed no swing at 25.0 C"
 expect_error trim_log_negative_swing {trim_bench::swing [trim_bench::readings [log_text trim_log_negative_swing] trimmed.sp] 85 trimmed.sp} "not positive"
+
+# Switch edge: a current that sags as the switch Vds falls past a knee
+# The current falls by 1e-5 per 100 mV above the knee and by 1e-3 per 10 mV below it, so with
+# the knee at 0.1 V the last point inside the 1e-4 band is the knee itself.
+proc edge_rows {knee {top 0.8}} {
+    set rows {}
+    for {set step 0} {$step <= 150} {incr step} {
+        set vds [expr {$top - 0.005 * $step}]
+        set sag [expr {1e-4 * ($top - $vds)}]
+        if {$vds < $knee} {
+            set sag [expr {$sag + 0.1 * ($knee - $vds)}]
+        }
+        lappend rows [list [expr {$vds + 1.1}] [expr {200e-6 * (1 - $sag)}] [expr {$vds + 1.1}] $vds]
+    }
+    return $rows
+}
+expect switch_edge_knee {switch_edge::edge [switch_edge::points [edge_rows 0.1]]} 0.1 1e-9
+expect switch_edge_higher_knee {switch_edge::edge [switch_edge::points [edge_rows 0.3]]} 0.3 1e-9
+expect switch_edge_reversed {switch_edge::edge [switch_edge::points [lreverse [edge_rows 0.1]]]} 0.1 1e-9
+expect switch_edge_top {lindex [switch_edge::points [lreverse [edge_rows 0.1]]] 0 0} 0.8 1e-9
+expect_error switch_edge_no_knee {switch_edge::edge [switch_edge::points [edge_rows -1]]} "never leaves the 0.0001 band"
+expect_error switch_edge_negative {switch_edge::points [lreplace [edge_rows 0.1] 3 3 {1.9 -2e-4 1.9 0.8}]} "not positive"
+expect_error switch_edge_two_sweeps {switch_edge::points [lreplace [edge_rows 0.1] 3 3 {1.9 2e-4 1.8 0.8}]} "two different sweep values"
+expect_error switch_edge_short {switch_edge::points [lrange [edge_rows 0.1] 0 1]} "fewer than three points"
+set channel [open [file join $scratch edge switch_edge_sweep.txt] w]
+foreach row [edge_rows 0.1] {
+    puts $channel [format " %.10e %.10e %.10e %.10e" {*}$row]
+}
+close $channel
+expect_output switch_edge_script "switch_edge_v = 0.10000
+top_vds_v = 0.80000" [file join $root benches post switch_edge.tcl] [file join $scratch edge]
+file copy -force [file join $cases sweep_garbled.txt] [file join $scratch edge switch_edge_sweep.txt]
+expect_refusal switch_edge_garbled "fields, expected 4" [file join $root benches post switch_edge.tcl] [file join $scratch edge]
+expect_refusal switch_edge_missing "cannot read the table file" [file join $root benches post switch_edge.tcl] [file join $scratch empty]
 
 # Run the bench with no run folder and with no netlist
 set saved [array get env SIGNOFF_*]

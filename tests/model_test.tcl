@@ -181,6 +181,114 @@ foreach {name reason} {
 }
 expect_error parameters_no_file [list model no_such.params [repeat 1 4]] "cannot read the parameter file"
 
+# Run the model testbench with mute plusargs and return its samples and probes
+proc mute_run {parameters bits args} {
+    global root cases scratch
+    set bits_path [file join $scratch mute.bits]
+    set channel [open $bits_path w]
+    puts $channel [join $bits ""]
+    close $channel
+
+    set binary [file join $scratch model.vvp]
+    if {![file exists $binary]} {
+        exec iverilog -g2012 -o $binary [file join $root models firdac.sv] [file join $root benches model_tb.sv]
+    }
+    set output [exec vvp -n $binary +bits=$bits_path +trim=64 +firdac_parameters=[file join $cases $parameters] {*}$args]
+    return [mute_output $output]
+}
+
+# Run a mute case, and report a run that fails
+proc mute_case {name parameters bits args} {
+    if {[catch {mute_run $parameters $bits {*}$args} result]} {
+        report 0 $name "the run failed: $result"
+        return {{} {}}
+    }
+    return $result
+}
+
+# Split testbench output into its samples and its probes of clock, mute, clk and outp - outn
+proc mute_output {output} {
+    set probes {}
+    foreach line [split $output \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq "probe"} {
+            lassign $fields - clock level clk outp outn
+            lappend probes [list $clock $level $clk [expr {$outp - $outn}]]
+        }
+    }
+    return [list [model_bench::samples $output "the mute run"] $probes]
+}
+
+# Largest distance between two runs of samples
+proc largest_distance {first second} {
+    set worst 0.0
+    foreach a $first b $second {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return $worst
+}
+
+# Differential output of the mute pattern, stages 1, 2, 7 to 10 and 15 to 18 into outn
+proc pattern_output {currents load} {
+    set high {1 2 7 8 9 10 15 16 17 18}
+    set difference 0.0
+    for {set k 1} {$k <= 20} {incr k} {
+        set sign [expr {$k in $high ? 1 : -1}]
+        set difference [expr {$difference + $sign * [lindex $currents [expr {$k - 1}]]}]
+    }
+    return [expr {$load * $difference}]
+}
+
+# Ones until sample 23, then mute while clk is low, held over varied bits
+puts "mute"
+set held_bits [split 1011001110001101 ""]
+set mute_bits [concat [repeat 1 24] $held_bits]
+set binary_currents {}
+for {set k 1} {$k <= 20} {incr k} {
+    lappend binary_currents [expr {1e-11 * 2 ** ($k - 1)}]
+}
+set binary_pattern [pattern_output $binary_currents 2000.0]
+lassign [mute_case mute_equal_run equal.params $mute_bits +mute=23] samples probes
+expect mute_equal_halves {lindex $samples 24} 0.0 1e-9
+expect mute_equal_before {lindex $samples 23} 0.4 1e-9
+expect mute_taken_while_low {lindex $probes 0 3} 0.0 1e-9
+lassign [mute_case mute_binary_run binary_taps.params $mute_bits +mute=23] samples probes
+expect mute_binary_pattern {lindex $samples 24} $binary_pattern 1e-9
+expect mute_binary_pattern_value {lindex $samples 24} -0.01110258 1e-9
+report [expr {[largest_distance [lrange $samples 24 end] [lrepeat 17 $binary_pattern]] < 1e-9}] mute_holds \
+    "samples 24 to 40 stay at the pattern while din toggles"
+
+# A mute raised while clk is high waits for the falling edge
+lassign [mute_case mute_high_run binary_taps.params $mute_bits +mute_high=23] samples probes
+report [expr {[lindex $probes 0 1] == 1 && [lindex $probes 0 2] == 1}] mute_high_probe "probe taken with mute and clk high"
+expect mute_high_not_before_fall {lindex $probes 0 3} [lindex $samples 23] 1e-9
+expect mute_high_all_ones {lindex $samples 23} [expr {2000.0 * 1e-11 * (2 ** 20 - 1)}] 1e-9
+expect mute_high_after_fall {lindex $samples 24} $binary_pattern 1e-9
+
+# Release, complete the held frame, then whole 50% frames, against 50% frames never muted
+# Sample 26 of the unmuted frames holds the pattern, so it lines up with the held sample 39.
+set frames [concat {*}[lrepeat 8 {1 1 1 1 0 0 0 0}]]
+set reference [model coefficients.params $frames]
+set release_bits [concat $mute_bits {1 1 0 0 0 0} [lrange $frames 0 31]]
+lassign [mute_case release_run coefficients.params $release_bits +mute=23 +release=39] samples probes
+set resumed [lrange $samples 39 end]
+set expected [concat [lindex $reference 26] [lrange $reference 26 64]]
+set distance [largest_distance $resumed $expected]
+report [expr {[llength $resumed] == 40 && $distance < 1e-9}] release_follows_frames \
+    [format "largest distance %.3g V over %d samples" $distance [llength $resumed]]
+expect release_held_level {lindex $samples 39} [lindex $reference 26] 1e-9
+report [expr {[lindex $probes 1 1] == 0 && [lindex $probes 1 2] == 0}] release_probe "release taken with clk low"
+set released_low $samples
+set release_probes $probes
+
+# A release while clk is high takes effect at the falling edge, which shifts nothing
+lassign [mute_case release_high_run coefficients.params $release_bits +mute=23 +release_high=39] samples probes
+report [expr {[lindex $probes 1 1] == 0 && [lindex $probes 1 2] == 1}] release_high_probe "release given with clk high"
+report [expr {[llength $samples] == 79 && [largest_distance $samples $released_low] < 1e-9}] release_high_same_as_low \
+    "the same samples as a release in the low half clock before"
+set ripple [expr {[tcl::mathfunc::max {*}[lrange $reference 26 end]] - [tcl::mathfunc::min {*}[lrange $reference 26 end]]}]
+report [expr {$ripple > 1e-3}] release_ripple_seen [format "the frames ripple by %.3g V, so a clock of slip shows" $ripple]
+
 # Refuse to run outside a sign-off run
 puts "command"
 foreach name [array names env SIGNOFF_*] {
@@ -203,6 +311,16 @@ if {$status == 0} {
                            +firdac_parameters=[file join $cases coefficients.params]} output]
     set same [expr {!$status && [model_bench::samples $output verilator] eq $step}]
     report $same verilator_same_step "[llength $step] samples"
+
+    # Run the release case and compare its samples and probes
+    set bits_path [file join $scratch verilator_mute.bits]
+    set channel [open $bits_path w]
+    puts $channel [join $release_bits ""]
+    close $channel
+    set status [catch {exec [file join $build Vmodel_tb] +bits=$bits_path +trim=64 +mute=23 +release=39 \
+                           +firdac_parameters=[file join $cases coefficients.params]} output]
+    set same [expr {!$status && [mute_output $output] eq [list $released_low $release_probes]}]
+    report $same verilator_same_release "[llength $samples] samples, [llength $probes] probes"
 }
 
 finish model

@@ -1,13 +1,13 @@
 # Clock and delay line figure tests
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {clock_gen delay_line} {
+foreach script {clock_gen delay_line release} {
     source [file join $root benches post $script.tcl]
 }
 set cases [file join $root tests cases timing]
 set scratch [file join $root build tests timing]
 file delete -force $scratch
-file mkdir [file join $scratch empty] [file join $scratch clock] [file join $scratch line]
+file mkdir [file join $scratch empty] [file join $scratch clock] [file join $scratch line] [file join $scratch release]
 
 source [file join $root tests harness.tcl]
 
@@ -345,5 +345,127 @@ foreach {name file reason} {
     write_params [file join $folder delay_line_timing.txt] $line_params
 }
 expect_refusal line_script_empty_folder "cannot read" $script [file join $scratch empty]
+
+# Mute release timing
+# Three clocks of 80 ns. Mute holds the second clock, so its two edges move no phase line.
+set release_cases [file join $root tests cases release]
+set release_crossings [dict create \
+    rise1 {ph2_off 11.0e-9 ph2b_off 11.1e-9 ph1_on 12.3e-9 ph1b_on 12.2e-9} \
+    fall1 {ph1_off 51.0e-9 ph1b_off 50.9e-9 ph2_on 52.5e-9 ph2b_on 52.4e-9} \
+    rise3 {ph2_off 171.0e-9 ph2b_off 171.2e-9 ph1_on 172.0e-9 ph1b_on 172.1e-9} \
+    fall3 {ph1_off 211.0e-9 ph1b_off 211.1e-9 ph2_on 212.0e-9 ph2b_on 212.2e-9}]
+
+# Make the phases, clock and mute of the three clocks, with extra ramps for each line
+proc release_wave {crossings args} {
+    set vdd 1.8
+    set low 0.3
+    set high 1.5
+    set options [dict merge {ph1 {} ph1b {} ph2 {} ph2b {} clk {} mute {} stop 250e-9} $args]
+    set steps [dict create ph1 [dict get $options ph1] ph1b [dict get $options ph1b] \
+        ph2 [dict get $options ph2] ph2b [dict get $options ph2b]]
+    dict for {edge times} $crossings {
+        dict with times {}
+        if {[string match rise* $edge]} {
+            dict lappend steps ph2 [ramp_through $vdd $low $ph2_off fall]
+            dict lappend steps ph2b [ramp_through $vdd $high $ph2b_off rise]
+            dict lappend steps ph1 [ramp_through $vdd $low $ph1_on rise]
+            dict lappend steps ph1b [ramp_through $vdd $high $ph1b_on fall]
+        } else {
+            dict lappend steps ph1 [ramp_through $vdd $low $ph1_off fall]
+            dict lappend steps ph1b [ramp_through $vdd $high $ph1b_off rise]
+            dict lappend steps ph2 [ramp_through $vdd $low $ph2_on rise]
+            dict lappend steps ph2b [ramp_through $vdd $high $ph2b_on fall]
+        }
+    }
+    set clk [dict get $options clk]
+    foreach edge {10e-9 90e-9 170e-9} {
+        lappend clk [list $edge [expr {$edge + 0.5e-9}] $vdd]
+        lappend clk [list [expr {$edge + 40e-9}] [expr {$edge + 40.5e-9}] 0.0]
+    }
+    set mute [concat {{5e-9 5.5e-9 0.0} {70e-9 70.5e-9 1.8} {140e-9 140.5e-9 0.0}} [dict get $options mute]]
+    set signals [list [ramps 0.0 [dict get $steps ph1]] [ramps $vdd [dict get $steps ph1b]] \
+        [ramps $vdd [dict get $steps ph2]] [ramps 0.0 [dict get $steps ph2b]] [ramps 0.0 $clk] [ramps $vdd $mute]]
+    return [signals_wave $signals [dict get $options stop]]
+}
+
+proc release_gap {which args} {
+    global release_crossings
+    set gaps [release::gaps [release_wave $release_crossings {*}$args] 1.8]
+    return [tcl::mathfunc::$which {*}$gaps]
+}
+
+puts "release gaps"
+expect release_gap_least {release_gap min} 0.8 1e-6
+expect release_gap_greatest {release_gap max} 1.4 1e-6
+expect release_gap_count {llength [release::gaps [release_wave $release_crossings] 1.8]} 4 0
+set early [dict replace $release_crossings rise1 {ph2_off 11.0e-9 ph2b_off 11.1e-9 ph1_on 11.7e-9 ph1b_on 11.8e-9}]
+expect release_gap_least_early {tcl::mathfunc::min {*}[release::gaps [release_wave $early] 1.8]} 0.6 1e-6
+set late [dict replace $release_crossings fall3 {ph1_off 211.0e-9 ph1b_off 211.1e-9 ph2_on 213.8e-9 ph2b_on 213.9e-9}]
+expect release_gap_greatest_late {tcl::mathfunc::max {*}[release::gaps [release_wave $late] 1.8]} 2.7 1e-6
+set overlap [dict replace $release_crossings rise3 {ph2_off 171.0e-9 ph2b_off 171.2e-9 ph1_on 171.1e-9 ph1b_on 172.1e-9}]
+expect release_gap_overlap_least {tcl::mathfunc::min {*}[release::gaps [release_wave $overlap] 1.8]} -0.1 1e-6
+expect_error release_gap_half_edge {release::gaps [release_wave [dict replace $release_crossings rise3 {ph2_off 171.0e-9 ph2b_off 171.2e-9 ph1_on 260e-9 ph1b_on 260e-9}]] 1.8} "ph1 does not rise through 0.300 V between 170.250 ns and 210.250 ns"
+expect_error release_gap_none_held {release::gaps [release_wave [dict merge $release_crossings {
+    rise2 {ph2_off 91.0e-9 ph2b_off 91.1e-9 ph1_on 92.3e-9 ph1b_on 92.2e-9}
+    fall2 {ph1_off 131.0e-9 ph1b_off 130.9e-9 ph2_on 132.5e-9 ph2b_on 132.4e-9}}]] 1.8} "mute held no clock edge"
+expect_error release_gap_none_passed {release::gaps [release_wave {}] 1.8} "no clock edge passed"
+expect release_gap_clock_glitch {llength [release::gaps [release_wave $release_crossings clk {{60e-9 60.5e-9 1.8} {61e-9 61.5e-9 0.0}}] 1.8]} 4 0
+set wave [release_wave $release_crossings]
+set values [dict get $wave values]
+lset values 4 [lrepeat [llength [dict get $wave time]] 0.0]
+expect_error release_gap_no_clock {release::gaps [dict replace $wave values $values] 1.8} "clk has 0 edges, too few for a run"
+expect_error release_gap_short_run {release::gaps [release_wave $release_crossings stop 215e-9] 1.8} "the run ends 4.750 ns after the last clock edge"
+
+puts "release runts"
+expect release_runts_none {release::runts [release_wave $release_crossings] 1.8} 0 0
+expect release_runt_ph1 {release::runts [release_wave $release_crossings ph1 {{230e-9 230.5e-9 0.96} {231e-9 231.5e-9 0.0}}] 1.8} 1 0
+expect release_runt_ph2_dip {release::runts [release_wave $release_crossings ph2 {{100e-9 100.5e-9 1.0} {101e-9 101.5e-9 1.8}}] 1.8} 1 0
+expect release_runt_ph1b {release::runts [release_wave $release_crossings ph1b {{100e-9 100.5e-9 1.2} {101e-9 101.5e-9 1.8}}] 1.8} 1 0
+expect release_runt_ph2b {release::runts [release_wave $release_crossings ph2b {{230e-9 230.5e-9 1.4} {231e-9 231.5e-9 0.0}}] 1.8} 1 0
+expect release_runt_two {release::runts [release_wave $release_crossings ph1 {{230e-9 230.5e-9 0.96} {231e-9 231.5e-9 0.0}} ph2 {{100e-9 100.5e-9 1.0} {101e-9 101.5e-9 1.8}}] 1.8} 2 0
+expect release_runt_near_rail {release::runts [release_wave $release_crossings ph1 {{230e-9 230.5e-9 1.49} {231e-9 231.5e-9 0.0}}] 1.8} 1 0
+expect release_full_pulse {release::runts [release_wave $release_crossings ph1 {{230e-9 230.5e-9 1.51} {231e-9 231.5e-9 0.0}}] 1.8} 0 0
+expect release_small_bump {release::runts [release_wave $release_crossings ph1 {{230e-9 230.5e-9 0.29} {231e-9 231.5e-9 0.0}}] 1.8} 0 0
+set wave [release_wave $release_crossings]
+set values [dict get $wave values]
+lset values 0 0 0.9
+expect_error release_runt_start_between {release::runts [dict replace $wave values $values] 1.8} "ph1 starts at 0.900 V, between its rails"
+expect_error release_runt_end_between {release::runts [release_wave $release_crossings ph2 {{240e-9 240.5e-9 0.9}}] 1.8} "ph2 ends between its rails, having left its high rail at 240.167 ns"
+
+puts "release count"
+expect release_count {release::releases [release_wave $release_crossings] 1.8 2} 2 0
+expect_error release_count_short {release::releases [release_wave $release_crossings] 1.8 3} "mute falls 2 times, the deck releases it 3 times"
+expect_error release_count_extra {release::releases [release_wave $release_crossings mute {{200e-9 200.5e-9 1.8} {220e-9 220.5e-9 0.0}}] 1.8 2} "mute falls 3 times, the deck releases it 2 times"
+
+# Bad release files
+puts "release files"
+expect_error release_no_wave {wave::read [file join $release_cases no_such_wave.txt] 6} "cannot read"
+expect_error release_wave_garbled {wave::read [file join $release_cases wave_garbled.txt] 6} "not a number: '0.3x'"
+expect_error release_wave_five_columns {wave::read [file join $release_cases wave_five_columns.txt] 6} "has 10 fields, expected 12"
+expect_error release_timing_no_releases {wave::params [file join $release_cases timing_no_releases.txt] {vdd releases}} "gives no releases"
+expect_error release_timing_garbled {wave::params [file join $release_cases timing_garbled.txt] {vdd releases}} "garbled line: 'releases 45 46'"
+
+# Run the script on known runs, on bad files and on an empty folder
+set folder [file join $scratch release]
+set script [file join $root benches post release.tcl]
+set wave [release_wave $release_crossings ph1 {{230e-9 230.5e-9 0.96} {231e-9 231.5e-9 0.0}}]
+write_columns [file join $folder release_wave.txt] [dict get $wave time] [dict get $wave values]
+write_params [file join $folder release_timing.txt] {vdd 1.8 releases 2}
+expect_output release_script_runt "*runt: ph1 leaves its low rail at 230.156 ns and turns back at 0.960 V*runts = 1*gap_ns = 0.8000*gap_ns = 1.4000" $script $folder
+set wave [release_wave $release_crossings]
+write_columns [file join $folder release_wave.txt] [dict get $wave time] [dict get $wave values]
+expect_output release_script_known "*runts = 0*4 clock edges passed, 2 held by mute*gap_ns = 0.8000*gap_ns = 1.4000" $script $folder
+foreach {name file target reason} {
+    release_script_garbled_wave wave_garbled.txt release_wave.txt "not a number"
+    release_script_no_releases timing_no_releases.txt release_timing.txt "gives no releases"
+} {
+    file copy -force [file join $release_cases $file] [file join $folder $target]
+    expect_refusal $name $reason $script $folder
+    write_columns [file join $folder release_wave.txt] [dict get $wave time] [dict get $wave values]
+    write_params [file join $folder release_timing.txt] {vdd 1.8 releases 2}
+}
+write_params [file join $folder release_timing.txt] {vdd 1.8 releases 5}
+expect_refusal release_script_wrong_count "mute falls 2 times, the deck releases it 5 times" $script $folder
+expect_refusal release_script_empty_folder "cannot read" $script [file join $scratch empty]
 
 finish timing_figures

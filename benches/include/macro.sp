@@ -23,8 +23,12 @@ rtrim4 0 trim4 200
 rtrim5 0 trim5 200
 rtrim6 high trim6 200
 
+* mute held low through 200 Ohm
+vmute mute_drive 0 0
+rmute mute_drive mute 200
+
 * macro and next stage
-xdut clk din trim0 trim1 trim2 trim3 trim4 trim5 trim6 iref outp outn vdd 0 firdac
+xdut clk din mute trim0 trim1 trim2 trim3 trim4 trim5 trim6 iref outp outn vdd 0 firdac
 coutp outp 0 2p
 coutn outn 0 2p
 

@@ -61,7 +61,7 @@ The core is 404.7 um by 631.3 um (0.2555 mm2), drawn in doc/plots/layout.png.
 
 ## Running it
 
-You need a machine with ngspice, Magic, Netgen, KLayout, GNU make, the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Both commands below first run `tools/packages.sh`, which installs the Debian packages they use (tcl, iverilog and verilator, for the model) when you are root, or stops with the `apt-get install` line to run, and stops when one of the tools above is missing. A newer Icarus Verilog or Verilator earlier on the PATH is used instead of Debian's.
+You need a machine with ngspice, Magic, Netgen, KLayout, GNU make, the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Both commands below first run `tools/packages.sh`, which installs the Debian packages they use (tcl, iverilog and verilator for the model, and gnuplot-nox for the plots and their tests) when you are root, or stops with the `apt-get install` line to run, and stops when one of the tools above is missing. A newer Icarus Verilog or Verilator earlier on the PATH is used instead of Debian's.
 
 Run the whole macro at typical (the core is drawn and extracted first, then the step response and the nine settled duty codes run on it in one `signoff sim`, most of whose time goes to signoff's netlist matches of the core and to the codes bench):
 
@@ -79,11 +79,11 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the core into build/layout/dac_core.gds with layout/dac_core.tcl |
+| `make layout` | draws the core into build/layout/dac_core.gds with layout/dac_core.tcl and the loads into build/layout/load.gds with layout/load.tcl |
 | `make extract` | extracts the drawn core flat with Magic (layout/extract.tcl) and merges its fingers into build/merged/dac_core.spice with layout/merge.tcl, which takes the port order from the schematic |
-| `make plots` | runs the typical benches, and the trim sweep and noise at the three corners, on the extracted core, and draws doc/plots/step.png, codes.png, trim.png and noise.png with gnuplot (Debian package gnuplot-nox) |
+| `make plots` | runs the typical benches, and the trim sweep and noise at the three corners, on the extracted core, and draws doc/plots/step.png, codes.png, trim.png and noise.png with gnuplot |
 | `make records` | runs the long records on the model and writes doc/records.md, outside CI |
-| `make layout-plot` | draws doc/plots/layout.png from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
+| `make layout-plot` | draws doc/plots/layout.png from both GDS files with KLayout's Python module (`$PYTHON_EXE`) |
 | `make -j3 crossings` | runs the short benches at the crossed corners of benches/crossings.toml, outside CI |
 
 The PNGs in the repository were drawn by these targets.
@@ -95,6 +95,7 @@ The PNGs in the repository were drawn by these targets.
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 C to 85 C |
 | clk | input | 12.288 MHz clock, din is captured at its falling edge |
 | din | input | PWM bitstream, launched at the rising edge of clk |
+| mute | input | active high, taken and released only while clk is low, holds the delay line in the state of 50% frames, which gives zero output, so the clock may stop low |
 | trim0 to trim6 | input | static trim code, trim6 is the MSB, a larger code gives a smaller full scale, default 64 |
 | iref | input | 25 uA sunk by the diode-connected M_ref |
 | outp, outn | output | loads to vdd, all ones gives v(outp) - v(outn) = +400 mV |
@@ -116,7 +117,7 @@ zeros -0.3995
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block: clock_gen, delay_stage, delay_line, dac_core, load and the top level firdac |
-| layout/ | the Magic script that draws dac_core and the merge of its extracted netlist |
+| layout/ | the Magic scripts that draw dac_core and load, and the merge of the core's extracted netlist |
 | models/ | the real-number SystemVerilog model of the macro |
 | benches/ | ngspice decks, the trim and model command benches, the model's testbench, the Tcl figure scripts in benches/post/, and the crossed corners |
 | signoff/ | the macro's configuration with the copy of the locked limits, the drawn core's configuration, and the pending list |

@@ -34,6 +34,7 @@ elltapfir is a hard-macro audio output DAC for the headset path of an SoC on SKY
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | clk | input | 12.288 MHz clock, din is captured at its falling edge |
 | din | input | PWM bitstream, launched at the rising edge of clk |
+| mute | input | active high, taken and released only while clk is low. The line holds the state of 50% frames and the output is zero, so the clock may stop low |
 | trim0 to trim6 | input | static trim code, trim6 is the MSB, a larger code gives a smaller full scale, 64 by default |
 | iref | input | 25 uA sunk by the diode-connected reference |
 | outp, outn | output | loads to vdd, all ones gives v(outp) - v(outn) = +400 mV and all zeros -400 mV |
@@ -50,11 +51,11 @@ The DSP changes the duty only at frame boundaries. A frame of duty k holds din h
 | Reference current sunk at iref | | 25 | | uA |
 | Load on each output (next stage) | | 2 | | pF |
 
-The reference and the clock come from the SoC. The reference gate line carries about 750 pF of gate capacitance (an estimate from the gate area) and settles somewhat over 50 us after the reference current starts, so the output is valid only after that time.
+The reference and the clock come from the SoC. The reference current charges the mirror's gate line, so the full scale settles only some tens of microseconds after the reference starts. The output is valid once the power-up time in the table below has passed.
 
 ## Electrical characteristics
 
-Every row below is a row of the specification or of the design's own, from the macro's sign-off configuration at three corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Min and Max are the least and greatest value over the corners, samples and supply or temperature points of the row. Typ is the value at tt, or the mean of its values at tt where there are several samples or both gap polarities, and stays empty for a row that tt gives at two supplies or two temperatures. The Netlist column tells where a figure comes from. "extracted core" means the drawn core from its merged extraction with the clock generator, the delay line and the loads from their schematics, "schematic" a block that is not drawn, and the model row compares the model with the whole macro on the extracted core.
+Every row below is a row of the specification or of the design's own, from the macro's sign-off configuration at three corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Min and Max are the least and greatest value over the corners, samples and supply or temperature points of the row. Typ is the value at tt, or the mean of its values at tt where there are several samples or both gap polarities, and stays empty for a row that tt gives at two supplies or two temperatures. The Netlist column tells where a figure comes from. "extracted core and loads" means the drawn core from its merged extraction and the drawn loads from theirs, with the clock generator and the delay line from their schematics, "schematic" a block that is not drawn, and the model row compares the model with the whole macro on the extracted core and loads.
 
 <!-- electrical characteristics, written by doc/datasheet.tcl -->
 Figures from the `signoff run signoff/firdac.toml` of CI's `make test` on a clean clone.
@@ -116,6 +117,25 @@ The step response and the settled codes come from the whole macro at tt on the e
 
 ![Spectrum of a noise-shaped PWM sine](plots/spectrum.png)
 
+## Mute, power-down and release
+
+The delay line is dynamic and holds its bits only while the clock runs, so a stopped clock needs the mute input first. While mute is high the clock generator holds the phases as for a low clock, whatever clk does, and every stage of the line is pulled to the state that 50% frames leave after the second one of a frame: stages 1, 2, 7, 8, 9, 10, 15, 16, 17 and 18 high, the others low. Those taps carry 255 of the 510 coefficient units, so the differential output is zero, every node sits at a rail and the line draws no crossbar current. A latch that is transparent while clk is low takes mute, so a change while clk is high waits for the next falling edge. Change mute only while clk is low.
+
+To power down:
+
+1. Send 50% frames (duty 4/8) for at least 20 clocks, so that the line holds them.
+2. Set mute while clk is low, after the falling edge that captures the second one of a frame. The line then already holds the muted pattern, and the output moves only by the muted step in the table.
+3. Stop the clock low.
+4. Stop the reference current. The macro then draws only its leakage (muted current with the reference stopped, in the table).
+
+To resume:
+
+1. Start the reference current with the clock stopped and mute high, and wait for the power-up time in the table.
+2. Start the clock, and clear mute while clk is low.
+3. Send the rest of the held frame (two ones, then four zeros), then whole frames. The output then leaves zero without a transient, and the in-band peak of the release in the table is all that is heard.
+
+A stream that resumes at another phase of the frame leaves a short transient in band, so the DSP must keep count of the frame while muted.
+
 ## Production trim
 
 The full scale of a part depends on its loads, which move it by about 14% either way over the corners, and on the reference current. You trim every part once at 1.8 V and 25 C.
@@ -136,7 +156,7 @@ The procedure stops with a message and no code on a missing, repeated or garbled
 
 ## Using the model
 
-models/firdac.sv is a real-number SystemVerilog model of the macro with its ports (clk, din, trim[6:0], and outp and outn as real voltages). At every falling clock edge it shifts din into a 20-bit register. Tap k steers its current I_k into outn for a 1 and into outp for a 0, every current is scaled by W(64)/W(c) for the trim code c, and each output is vdd - R I. The trim law is W(c) = W_0 + the units of every set bit. The model reads its parameters at time zero from a text file, named by its PARAMETERS parameter or by the plusarg `+firdac_parameters=FILE`. This one was measured at tt on the core's schematic:
+models/firdac.sv is a real-number SystemVerilog model of the macro with its ports (clk, din, mute, trim[6:0], and outp and outn as real voltages). At every falling clock edge it shifts din into a 20-bit register. Tap k steers its current I_k into outn for a 1 and into outp for a 0, every current is scaled by W(64)/W(c) for the trim code c, and each output is vdd - R I. The trim law is W(c) = W_0 + the units of every set bit. A latch transparent while clk is low passes mute. While it is high the register holds the state of 50% frames (stages 1, 2, 7 to 10 and 15 to 18 high) and does not shift, and after release it shifts again from the next falling edge. The model reads its parameters at time zero from a text file, named by its PARAMETERS parameter or by the plusarg `+firdac_parameters=FILE`. This one was measured at tt on the core's schematic:
 
 ```
 vdd 1.8

@@ -34,6 +34,20 @@ Each entry is a design failure met while the first cut of the macro was built at
 
 **Gap timing error.** With a 1 ns maximum step, the default step control placed the 0.3 V crossings 0.14 ns late at ff_hot. `.option trtol=1` agrees with a 20 ps maximum step within 7 ps, in 7 s instead of 100 s.
 
+## Mute
+
+mute passes a static latch in clock_gen that is transparent while clk is low, and the latched level gates the clock and drives the pulls. Each delay stage pulls its master node through a transmission gate of 0.42/0.3 um devices to its rest tie, vdd for stages 1, 2, 7 to 10 and 15 to 18 and vss for the others, and the dummy stage's node is pulled to vss. Figures here come from `signoff sim signoff/firdac.toml BENCH --corner CORNER --schematic`.
+
+**Mute latch against the direct clock.** With the input gate on clk itself, a mute edge just before a rising clk passes the still-open latch and reaches the gate after clk has, and at a falling edge a latch enabled by clk opens before the gate sees a low clock. The gate now takes clk through two inverters that slow only its rising edge (0.78 ns at ff_hot to 1.43 ns at ss_cold), and the latch is enabled by nor(clk, delayed clk), so it closes 0.09 to 0.17 ns after clk rises and opens only once the gate already sees a low clock. A sweep of the release every 0.05 ns within 1 ns of both clock edges gave no runt phase at ss_cold or ff_hot (a one-off copy of the release bench). The cost is that ph1 now opens 0.8 to 1.6 ns later after the rising edge and ph2 0.1 to 0.2 ns later after the falling edge, which leaves the bit and step figures as they were (shape_error_pct 0.0002 %FS at tt). The input gate no longer keeps a floating clk from drawing current, because clk first meets an inverter: with mute high and clk held at mid-rail the block drew 72 uA at ff_hot against 4.07 uA with clk low (a one-off operating point), so the clock must stop low, as the power-down sequence says.
+
+**Release wave went back in time.** wrdata's default eight digits printed two points 10 fs apart at 3.59 us as equal, and the figure script refused the file. The release deck sets `numdgt=12`.
+
+**Release sweep cost.** The release bench releases mute 69 times in 117 clocks, every 0.25 ns within 3 ns of both clock edges and 18 times spread over the rest of the clock. A first schedule of 0.5 ns steps cost 3.9 CPU-minutes over the three corners and found no runt at any of them (gap 1.127 to 1.158 ns at tt, 1.802 to 1.859 ns at ss_cold, 0.831 to 0.852 ns at ff_hot). The rows release_gap and release_runts hold the finer schedule at ff_hot only, where the runt was met, at 2.4 CPU-minutes (no runt, gap 0.824 to 0.854 ns).
+
+**Droop reading at ss_cold.** With the pulls in place the droop figure rose from 1.16 to 3.22 mV at ss_cold and from 5.46 to 7.01 mV at ff_hot. At ff_hot the extra 1.5 mV is the leakage of the pull-up on stage 10. At ss_cold it is not leakage. The phases now switch later, so the reading window, which starts 5 ns after each clock edge, catches the tail of the edge's coupling into the stored node, and the same waves read from 6 or 7 ns give 0.9 to 1.1 mV. The window was left as it is, which reads high.
+
+**Muted and released macro.** The mute bench plays 50% frames from a muted operating point, mutes again after the second one of a frame and stops the clock. At tt it gave a step of -0.210 mV from the running level to the muted output, an in-band release peak of 0.219 mV, 227.47 uA of muted supply current and 0.025 uA with the reference stopped (`signoff sim signoff/firdac.toml mute --corner tt --schematic`). With the pulls holding stages 1 to 10 high instead, the muted output was the same but the release peak was 12.7 mV, which is the planted fault held_pattern.
+
 ## Whole macro
 
 **Transient step forced to 0.5 ns.** ngspice caps the internal step at the print step when no maximum is given, so the step bench took 2.5 min. A maximum step of 10 ns gave the same samples in 1.5 min, and `.option klu` cut another quarter. The noise bench keeps the default solver, because KLU breaks `.noise`.
@@ -60,6 +74,30 @@ The core is drawn by layout/dac_core.tcl and signed off on its merged extraction
 
 **Unit cells written into the project root.** Magic saves the unit cells into its working folder, so the first script left .mag files beside the Makefile, and saving them under a path broke the cells that followed. The script now works inside build/layout.
 
+**Unit kept at three fingers.** One 0.5/60 um finger in place of three 0.5/20 um fingers in series would let netgen merge the units and shorten every netlist match of the core. The kit's combined models, which signoff loads, have nfet_01v8 bins only up to L = 20.2 um, and an operating point of a 0.5/60 device there stops with "could not find a valid modelname". The unit stays three fingers, and every new device size now gets a one-point `signoff sim` operating point before it is adopted.
+
+**Extraction warnings.** Magic prints 2661 warnings, "device missing 1 terminal; connecting remainder to node vss", when it extracts the core (`make extract`). They are the three fingers of each of the 887 dummy units, whose drain and source are both contacted to vss, and they are expected.
+
+## Loads drawn
+
+The loads are drawn by layout/load.tcl as four res_high_po_2p85 of l = 16.07 um from one generator cell, a dummy, outp, outn and a dummy, in the same orientation, inside a guard ring that ties the substrate. A metal1 strap joins the two vdd heads, and outp and outn leave their heads on metal2. The cell is 14.4 um by 22.6 um. The script counts each unshared path's cuts, 48 mcon from each head to the vdd strap (0.194 Ohm) and 48 mcon and 48 via1 from each head to its output (0.288 Ohm), with mcon at 9.3 Ohm and via1 at 4.5 Ohm from the kit's Magic tech file, and writes them to build/layout/load_paths.txt. signoff/load.toml holds the larger load with those paths against one kit resistor of l = 16.07 um in the same run, 0.4813 Ohm at tt, ss_cold and ff_hot against 0 to 0.6 Ohm.
+
+**A limit on resistance alone cannot see the window.** The trim window is about 3.4 Ohm of 1972 Ohm, while the corners move the loads from 1745 to 2210 Ohm (`signoff run signoff/load.toml`). The row therefore holds the drawn load's excess over the design's resistor at the same corner. A length one grid step (5 nm) longer reads 1.05 Ohm and one step shorter -0.09 Ohm, and both miss (schematic copies of the bench at tt).
+
+**Six digits from echo.** ngspice's echo prints six digits, which resolve only 0.01 Ohm on 1972 Ohm. The deck writes each load's difference from the design's resistor instead of the drops themselves.
+
+**Stale layout after a script error.** Magic exits with status 0 after an error in a script, so a stopped draw could have left an old GDS and paths file in place. The script deletes both before it draws.
+
+**Contact resistance at its high corner.** With Magic's high figures (mcon 23 Ohm, via1 15 Ohm) the output path would be 0.79 Ohm and the vdd path 0.48 Ohm, over the 0.3 Ohm hold, and the heads have no room for more cuts. The row uses the typical figures, because the reach rows hold at tt.
+
+**Noise bench named the schematic's resistors.** The noise bench checked that the loads make noise by reading the shares of xload.xloadp and xload.xloadn, which the drawn netlist names x1 and x3, so the dynamic range row stopped with "the loads make no noise" once the loads' layout key was in. The deck now writes every device's share with `print all`, and the figure script sums the shares of every device under xload. It gave 1.139 uV from the loads and 95.517 dB at tt on the schematic and on the drawn loads alike (`signoff sim signoff/firdac.toml noise --corner tt --schematic`, and the same bench with the loads' layout key and the core's schematic).
+
+## Power-up
+
+The power-up bench (benches/powerup.sp) starts the reference with a 10 ns edge at 1 us, the supplies up, from the operating point with the reference off, and gives the time until v(outp) - v(outn) at all ones stays within 0.1% of its value at the operating point with the reference on. On the schematic it gave 41.8 us at tt, 42.5 us at ss_cold and 43.0 us at ff_hot (`signoff sim signoff/firdac.toml powerup --corner tt --schematic`, and likewise), against the design's own limit of 60 us.
+
+**Long steps under the trapezoidal rule.** With a 250 ns maximum step and the default trapezoidal rule the swing showed a false overshoot of about 0.1 mV and a slow tail, and the bench reported 49.2 us at tt against 41.75 us with a 50 ns step. Gear integration gives 41.75 us at 250 ns steps, so the deck uses it and keeps the run near 3 CPU-seconds.
+
 ## Model
 
 The model (models/firdac.sv) takes its tap currents, trim law and loads from DC runs of the core and loads at each corner, which the model bench (benches/model.tcl) makes before it runs the model in Icarus and the nine codes on transistors. Unless an entry says otherwise, figures here come from `signoff sim signoff/firdac.toml model --corner tt --schematic`.
@@ -75,6 +113,8 @@ The model (models/firdac.sv) takes its tap currents, trim law and loads from DC 
 **Model against transistors.** At tt the codes 0/8 and 8/8 agree within 0.05 mV. The codes in between lie 0.2 to 0.36 mV above the model on transistors, the charge of the switching edges, which the model leaves out. That gives error_pct = 0.0446% at tt on the schematic against the 0.2% limit.
 
 **Nine codes side by side.** The nine codes on transistors take about 290 clocks, 6 CPU-min on the schematic. The bench splits them into three transients of three codes each, each flushing its own line, and runs them at once beside the block run. At tt that took 2 min 10 s and 6.3 CPU-min.
+
+**Mute in the model.** The model takes mute through a latch transparent while clk is low, holds the register in the muted pattern and does not shift while it is high, and shifts again from the falling edge after the one that takes a release. The first tests released mute only while clk was low, so a model that shifted at the edge that takes the release passed them. A release made while clk is high, which must give the same samples as one made in the low half clock before it, now catches that slip (tests/model_test.tcl).
 
 ## Crossed corners
 
@@ -102,6 +142,8 @@ The reach rows hold about the typical part only, and the mismatch rows need samp
 **Trim gate switch at sf_cold.** The MSB unit's gate switch measured 1174 Ohm against its 1000 Ohm limit. The mirror nfets are fast and the pass pfet is slow at this corner, so the gate line sits at 0.816 V (0.889 V at ss_cold) and the pfet has only about 0.82 V of gate drive. Measured alone, the pfet half gave 2416 Ohm and the nfet half 2281 Ohm. Every pass pfet was widened from 16 to 32 fingers of 8 um, which gave 792 Ohm at sf_cold and 282 Ohm at ss_cold_rclow in the same decks, and `signoff sim signoff/firdac.toml trim_switch --corner ss_cold` gave 282 Ohm on the schematic. The core's configuration (signoff/dac_core.toml) now holds trim_gate_switch at sf_cold besides its three locked corners.
 
 **Droop printed as not measured.** At a single cold corner the droop is about 1 mV, and signoff took the lone figure for one that lacks its unit's prefix. The delay-line bench lists droop_mv as printed in its unit.
+
+**Switch headroom at ff_hot_rchigh.** The lowest Vds of a conducting switch is 0.312 V at ff, 1.98 V, 85 C with high resistors, only 12 mV above the 0.3 V of the switch_headroom row, because the high resistors drop the most there while the fast switches need the least Vgs. Longer switches buy little. With L = 0.8, 1.0 and 1.5 um in place of 0.5 um the trim_switch bench gave 0.321, 0.327 and 0.344 V there (`signoff sim benches/crossings.toml trim_switch --corner ff_hot_rchigh --schematic`), because the switch's source sits a body-biased threshold below the tap level and the body effect, not the current density, sets most of that Vgs. Fingers of 1.5 um would not fit the two switch banks under the array (255 fingers at 1.79 um pitch, about 470 um against a 398 um row) and would triple the gate load of the tap buffers, so the switches stay as drawn. benches/switch_edge.sp measures where the switches really stop holding the current. It forces outn down from vdd at all ones and code 64 and gives the lowest switch Vds at which the current into outn stays within 0.01% of its value at the top of the sweep. That edge lies at 0.053 to 0.066 V at every locked and crossed corner, 0.066 V at ff_hot_rchigh (`signoff sim benches/crossings.toml switch_edge --corner tt,ss_cold,ff_hot,ss_cold_high,ss_hot,ff_hot_low,ff_cold_high,ss_cold_rclow,ff_hot_rchigh,sf_cold,fs_cold --schematic`). The row's 0.3 V therefore lies about 0.24 V above the real edge, and the 0.312 V at ff_hot_rchigh keeps about 0.25 V of margin to it. Code 64 is also the untrimmed worst case there. A part at that corner is 14.0% high untrimmed (crossed-corner table above), so the trim lowers its current and its load drop by about 12%, about 56 mV.
 
 ## CPU time
 
