@@ -18,15 +18,13 @@ rdin dinsrc din 200
 
 * Mute through a 200 Ohm source
 * mute is high at the start, which gives every node of the line an operating point, and is
-* released in the first low clock. Each later pulse lasts half a clock, so a pulse that rises
-* near one clock edge falls near the other. The pulses rise every 0.25 ns from 3 ns before to
-* 3 ns after each clock edge and at 18 places over the rest of the clock, in the order of their
-* offset from the rising edge. Each starts once the release before it has let a rising edge
-* through.
+* released in the first low clock. Each later pulse rises near one clock edge and is released
+* half a clock later, near the other.
+* mute schedule, written by benches/release_schedule.tcl
 vmute mutesrc 0 pwl(
 + 0 {vdd} 71.0352n {vdd} 71.5352n 0 132.0703n 0 132.5703n {vdd} 172.7604n {vdd}
 + 173.2604n 0 295.0807n 0 295.5807n {vdd} 335.7708n {vdd} 336.2708n 0 458.0911n 0
-+ 458.5911n {vdd} 498.7813n {vdd} 499.2813n 0 621.1016n 0 621.6016n {vdd} 661.7917n {vdd}
++ 458.5911n {vdd} 498.7812n {vdd} 499.2812n 0 621.1016n 0 621.6016n {vdd} 661.7917n {vdd}
 + 662.2917n 0 784.1120n 0 784.6120n {vdd} 824.8021n {vdd} 825.3021n 0 947.1224n 0
 + 947.6224n {vdd} 987.8125n {vdd} 988.3125n 0 1110.1328n 0 1110.6328n {vdd} 1150.8229n {vdd}
 + 1151.3229n 0 1273.1432n 0 1273.6432n {vdd} 1313.8333n {vdd} 1314.3333n 0 1436.1536n 0
@@ -37,8 +35,8 @@ vmute mutesrc 0 pwl(
 + 2418.9274n {vdd} 2459.1175n {vdd} 2459.6175n 0 2585.3991n 0 2585.8991n {vdd} 2626.0892n {vdd}
 + 2626.5892n 0 2752.3708n 0 2752.8708n {vdd} 2793.0609n {vdd} 2793.5609n 0 2919.3424n 0
 + 2919.8424n {vdd} 2960.0325n {vdd} 2960.5325n 0 3086.3141n 0 3086.8141n {vdd} 3127.0042n {vdd}
-+ 3127.5042n 0 3253.2858n 0 3253.7858n {vdd} 3293.9759n {vdd} 3294.4759n 0 3420.2574n 0
-+ 3420.7574n {vdd} 3460.9475n {vdd} 3461.4475n 0 3587.2292n 0 3587.7292n {vdd} 3627.9193n {vdd}
++ 3127.5042n 0 3253.2858n 0 3253.7858n {vdd} 3293.9759n {vdd} 3294.4759n 0 3420.2575n 0
++ 3420.7575n {vdd} 3460.9476n {vdd} 3461.4476n 0 3587.2292n 0 3587.7292n {vdd} 3627.9193n {vdd}
 + 3628.4193n 0 3750.4896n 0 3750.9896n {vdd} 3791.1797n {vdd} 3791.6797n 0 3913.5000n 0
 + 3914.0000n {vdd} 3954.1901n {vdd} 3954.6901n 0 4076.5104n 0 4077.0104n {vdd} 4117.2005n {vdd}
 + 4117.7005n 0 4239.5208n 0 4240.0208n {vdd} 4280.2109n {vdd} 4280.7109n 0 4402.5312n 0
@@ -56,20 +54,25 @@ vmute mutesrc 0 pwl(
 + 7051.8880n 0 7173.7083n 0 7174.2083n {vdd} 7214.3984n {vdd} 7214.8984n 0 7336.7187n 0
 + 7337.2187n {vdd} 7377.4088n {vdd} 7377.9088n 0 7499.7291n 0 7500.2291n {vdd} 7540.4192n {vdd}
 + 7540.9192n 0 7662.7396n 0 7663.2396n {vdd} 7703.4297n {vdd} 7703.9297n 0 7744.6198n 0
-+ 7745.1198n {vdd} 7785.3099n {vdd} 7785.8099n 0 7830.2113n 0 7830.7113n {vdd} 7870.9014n {vdd}
-+ 7871.4014n 0 7915.8027n 0 7916.3027n {vdd} 7956.4928n {vdd} 7956.9928n 0 8001.3942n 0
-+ 8001.8942n {vdd} 8042.0843n {vdd} 8042.5843n 0 8086.9857n 0 8087.4857n {vdd} 8127.6758n {vdd}
-+ 8128.1758n 0 8172.5771n 0 8173.0771n {vdd} 8213.2672n {vdd} 8213.7672n 0 8258.1686n 0
-+ 8258.6686n {vdd} 8298.8587n {vdd} 8299.3587n 0 8343.7600n 0 8344.2600n {vdd} 8384.4501n {vdd}
-+ 8384.9501n 0 8429.3515n 0 8429.8515n {vdd} 8470.0416n {vdd} 8470.5416n 0 8511.2317n 0
++ 7745.1198n {vdd} 7785.3099n {vdd} 7785.8099n 0 7830.2112n 0 7830.7112n {vdd} 7870.9013n {vdd}
++ 7871.4013n 0 7915.8027n 0 7916.3027n {vdd} 7956.4928n {vdd} 7956.9928n 0 8001.3942n 0
++ 8001.8942n {vdd} 8042.0843n {vdd} 8042.5843n 0 8086.9856n 0 8087.4856n {vdd} 8127.6757n {vdd}
++ 8128.1757n 0 8172.5771n 0 8173.0771n {vdd} 8213.2672n {vdd} 8213.7672n 0 8258.1686n 0
++ 8258.6686n {vdd} 8298.8587n {vdd} 8299.3587n 0 8343.7601n 0 8344.2601n {vdd} 8384.4502n {vdd}
++ 8384.9502n 0 8429.3515n 0 8429.8515n {vdd} 8470.0416n {vdd} 8470.5416n 0 8511.2317n 0
 + 8511.7317n {vdd} 8551.9218n {vdd} 8552.4218n 0 8592.8619n 0 8593.3619n {vdd} 8633.5520n {vdd}
-+ 8634.0520n 0 8674.4921n 0 8674.9921n {vdd} 8715.1823n {vdd} 8715.6823n 0 8756.1224n 0
++ 8634.0520n 0 8674.4922n 0 8674.9922n {vdd} 8715.1823n {vdd} 8715.6823n 0 8756.1224n 0
 + 8756.6224n {vdd} 8796.8125n {vdd} 8797.3125n 0 8837.7526n 0 8838.2526n {vdd} 8878.4427n {vdd}
 + 8878.9427n 0 8919.3828n 0 8919.8828n {vdd} 8960.0729n {vdd} 8960.5729n 0 9001.0130n 0
 + 9001.5130n {vdd} 9041.7031n {vdd} 9042.2031n 0 9082.6432n 0 9083.1432n {vdd} 9123.3333n {vdd}
 + 9123.8333n 0 9164.2734n 0 9164.7734n {vdd} 9204.9635n {vdd} 9205.4635n 0 9245.9036n 0
 + 9246.4036n {vdd} 9286.5937n {vdd} 9287.0937n 0 9327.5338n 0 9328.0338n {vdd} 9368.2239n {vdd}
 + 9368.7239n 0 9409.1640n 0 9409.6640n {vdd} 9449.8541n {vdd} 9450.3541n 0)
+.param release_stop = 9531.4843n
+.csparam release_stop = {release_stop}
+.csparam releases = 69
+.csparam clocks = 117
+* end of the mute schedule
 rmute mutesrc mute 200
 
 xgen clk mute ph1 ph1b ph2 ph2b muted mutedb vdd 0 clock_gen
@@ -88,8 +91,8 @@ xline din tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 .control
 set num_threads=1
 save v(clk) v(mute) v(ph1) v(ph1b) v(ph2) v(ph2b) v(muted) v(mutedb) v(vdd)
-echo "Running 117 clocks"
-tran 10p 9531.4843n 0 1n
+echo "Running $&clocks clocks"
+tran 10p $&release_stop 0 1n
 
 * Check the operating point
 * clk is low and mute high at the start, so the generator holds phase 2.
@@ -107,7 +110,7 @@ end
 * The waveforms are written at the simulator's own points, with twelve digits, because eight
 * digits cannot tell apart two points a few femtoseconds apart late in the run.
 echo "vdd $&vsup" > release_timing.txt
-echo "releases 69" >> release_timing.txt
+echo "releases $&releases" >> release_timing.txt
 set numdgt=12
 wrdata release_wave.txt v(ph1) v(ph1b) v(ph2) v(ph2b) v(clk) v(mute)
 .endc

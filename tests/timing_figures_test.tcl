@@ -468,4 +468,32 @@ write_params [file join $folder release_timing.txt] {vdd 1.8 releases 5}
 expect_refusal release_script_wrong_count "mute falls 2 times, the deck releases it 5 times" $script $folder
 expect_refusal release_script_empty_folder "cannot read" $script [file join $scratch empty]
 
+
+# Release schedule
+puts "release schedule"
+source [file join $root benches release_schedule.tcl]
+set offsets [release_schedule::offsets]
+expect schedule_pulses {llength $offsets} 68 0
+expect schedule_first_offset {lindex $offsets 0} 40.690104 1e-6
+expect schedule_near_falling {lindex $offsets 12} 43.690104 1e-6
+expect schedule_spread_end {lindex $offsets 21} 77.880208 1e-6
+expect schedule_near_rising {lindex $offsets 34} 0.0 1e-9
+lassign [release_schedule::times] first_release pulses stop
+expect schedule_first_release {set first_release} 71.035156 1e-6
+expect schedule_half_clock {expr {[lindex $pulses 5 1] - [lindex $pulses 5 0]}} 40.690104 1e-6
+expect schedule_release_low {expr {[lindex $pulses 47 0] - [lindex $pulses 46 0]}} 81.880208 1e-6
+expect schedule_release_high {expr {[lindex $pulses 1 0] - [lindex $pulses 0 0]}} 163.010417 1e-6
+expect schedule_stop {set stop} 9531.484336 1e-5
+report [release_schedule::update [file join $root benches release.sp] 1] schedule_deck_current "the release deck holds the schedule that the generator writes"
+set stale [file join $scratch release_stale.sp]
+set channel [open $stale w]
+puts $channel "* mute schedule, written by benches/release_schedule.tcl\nvmute mutesrc 0 pwl(0 0)\n* end of the mute schedule"
+close $channel
+report [expr {![release_schedule::update $stale 1]}] schedule_deck_stale "a stale schedule is told apart"
+set unmarked [file join $scratch release_unmarked.sp]
+set channel [open $unmarked w]
+puts $channel "vmute mutesrc 0 0"
+close $channel
+expect_error schedule_no_markers {release_schedule::update $unmarked 1} "holds no pair of schedule markers"
+
 finish timing_figures
