@@ -20,50 +20,12 @@ set bus_width 0.28
 set finger_pitch 0.79
 
 # Work in the output folder, where Magic keeps the unit cells that it saves
+set layout [file dirname [file normalize [info script]]]
 file mkdir [file dirname $output]
 cd [file dirname $output]
 
-drc off
-undo disable
-snap internal
-units microns
+source [file join $layout draw.tcl]
 set cell_top dac_core
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.26}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] [expr {$y + 0.28}]
-}
-
-proc label_on {name layer x1 y1 x2 y2 {port 0}} {
-    set x [format %.3f [expr {($x1 + $x2) / 2}]]
-    set y [format %.3f [expr {($y1 + $y2) / 2}]]
-    box values $x $y $x $y
-    label $name c $layer
-    if {$port} {
-        port make
-    }
-}
-
-# Draw a kit device and return its cell
-proc device {type args} {
-    units internal
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__${type} {*}$args]
-    units microns
-    return $name
-}
-
-proc place {cell x y {orientation 0}} {
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [format %.3f $x] [format %.3f $y]
-}
 
 # Draw the unit and the dummy
 # The kit's generator contacts the diffusion between fingers, so the three series

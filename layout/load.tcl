@@ -17,42 +17,12 @@ set edge 11.3
 # Work in the output folder, as the core's script does
 # Magic ends a failed script with exit status 0, so the old layout and paths are
 # removed first and a failed draw leaves none behind.
+set layout [file dirname [file normalize [info script]]]
 file mkdir [file dirname $output]
 cd [file dirname $output]
 file delete [file tail $output] $paths
 
-drc off
-undo disable
-snap internal
-units microns
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    paint $layer
-}
-
-proc label_on {name layer x1 y1 x2 y2 {port 0}} {
-    set x [format %.3f [expr {($x1 + $x2) / 2}]]
-    set y [format %.3f [expr {($y1 + $y2) / 2}]]
-    box values $x $y $x $y
-    label $name c $layer
-    if {$port} {
-        port make
-    }
-}
-
-# Draw a kit device and return its cell
-proc device {type args} {
-    units internal
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__${type} {*}$args]
-    units microns
-    return $name
-}
-
-proc place {cell x y {orientation 0}} {
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [format %.3f $x] [format %.3f $y]
-}
+source [file join $layout draw.tcl]
 
 # Count the cuts of one mask layer under a box
 proc cuts {layer x1 y1 x2 y2} {

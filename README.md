@@ -117,7 +117,7 @@ zeros -0.3995
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block: clock_gen, delay_stage, delay_line, dac_core, load and the top level firdac |
-| layout/ | the Magic scripts that draw dac_core and load, and the merge of the core's extracted netlist |
+| layout/ | the Magic scripts that draw dac_core and load with their shared drawing procedures, and the merge of the core's extracted netlist |
 | models/ | the real-number SystemVerilog model of the macro |
 | benches/ | ngspice decks, the trim and model command benches, the model's testbench, the Tcl figure scripts in benches/post/, and the crossed corners |
 | signoff/ | the macro's configuration with the copy of the locked limits, the drawn core's configuration, and the pending list |
