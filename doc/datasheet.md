@@ -24,8 +24,9 @@ elltapfir is a hard-macro audio output DAC for the headset path of an SoC on SKY
 - 7-bit binary trim of the reference mirror over about ±20% in steps under 0.4%, set in production to within ±0.5% (trim rows in the table below)
 - Every mirror device is one identical long-channel unit (three 0.5/20 um fingers in series), so the mirror ratio and the trim law hold at every corner
 - Single supply of 1.62 V to 1.98 V, 0 C to 85 C, about 0.25 mA (supply current row in the table below)
-- Core of 404.7 um by 631.3 um (0.2555 mm2, `make layout`), DRC- and LVS-clean in the same CI run as the table below
-- Real-number SystemVerilog model with per-tap currents and the measured trim law
+- Core of 404.7 um by 631.3 um (0.2555 mm2) and loads of 14.4 um by 22.6 um (`make layout`), DRC- and LVS-clean in the same CI run as the table below
+- Mute input that holds the line in a static state of zero output, so the clock and the reference may stop (mute rows in the table below)
+- Real-number SystemVerilog model with per-tap currents, the measured trim law and the mute input
 
 ## Pins
 
@@ -177,6 +178,6 @@ The model gives the settled levels only. It has no output pole, no noise, no sup
 
 ## Layout
 
-![Layout of the core](plots/layout.png)
+![Layout of the core and the loads](plots/layout.png)
 
-The drawn core dac_core is 404.7 um by 631.3 um (0.2555 mm2). Nine rows of 427 unit places hold a dummy row, three tail rows, the trim row, three tail rows and a dummy row, with every tap and the reference placed in common centroid about the array centre. The 20 switch pairs sit below the array in two banks of ten, and the trim switches and inverters at the left. The clock generator, the delay line and the loads are not drawn yet.
+The drawn core dac_core is 404.7 um by 631.3 um (0.2555 mm2). Nine rows of 427 unit places hold a dummy row, three tail rows, the trim row, three tail rows and a dummy row, with every tap and the reference placed in common centroid about the array centre. The 20 switch pairs sit below the array in two banks of ten, and the trim switches and inverters at the left. The loads are drawn as four res_high_po_2p85 of l = 16.07 um side by side, a dummy at each end, in the same orientation inside a substrate guard ring, 14.4 um by 22.6 um. Both vdd heads are joined by a metal1 strap at the heads, and outp and outn leave their heads on metal2, with 48 contacts and vias in each unshared path (0.48 Ohm a load, counted by layout/load.tcl), so that the trim window of about 3.4 Ohm keeps its reach. The clock generator and the delay line are not drawn yet, and the macro has no top-level layout or abstract view yet.
