@@ -1,6 +1,6 @@
 # elltapfir
 
-elltapfir is a hard-macro audio DAC for the headset path of an SoC on SKY130. It is a semi-digital FIR-DAC. The 1-bit PWM stream from the DSP runs down a 20-stage dynamic delay line clocked at 12.288 MHz, and every stage steers a tail current proportional to its filter coefficient into one of two res_high_po loads. The summed currents give an 800 mV full-scale differential output that is already filtered, because the filter is the sum of 20 delayed 1-bit DACs and adds no distortion of its own. A 7-bit trim of the reference mirror sets the full scale in production.
+elltapfir is a hard-macro audio DAC for the headset path of an SoC on SKY130. It is a semi-digital FIR-DAC. The 1-bit PWM stream from the DSP runs down a 20-stage dynamic delay line clocked at 12.288 MHz, and every stage steers a tail current proportional to its filter coefficient into one of two res_high_po loads. The summed currents give an 800 mV full-scale differential output that is already filtered, because the filter is the sum of 20 delayed 1-bit DACs and adds no distortion of its own. A 7-bit trim of the reference mirror sets the full scale in production. A mute input holds the delay line in a static state of zero output, so that the SoC can stop the clock and the reference. doc/datasheet.md gives the power-down and release sequences.
 
 ```
             clk ──► clock_gen ──► ph1 ph1b ph2 ph2b
@@ -20,44 +20,59 @@ The coefficients are the three-fold convolution of an 8-tap moving average with 
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every row simulates the drawn core from its merged extraction (build/merged/dac_core.spice), with the clock generator, the delay line and the loads from their schematics, which are not drawn. signoff words each status "on the schematic" because of those undrawn blocks. The model row compares the real-number model, with its parameters from DC runs of the extracted core and the loads at the same corner, with the nine settled codes of the whole macro. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model. Both configurations ended that run with SIGNOFF PASS. The stretch row gates nothing and stays listed in signoff/pending.
+The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every row simulates the drawn core from its merged extraction (build/merged/dac_core.spice) and the drawn loads from Magic's extraction of their layout. The clock generator and the delay line are not drawn yet and come from their schematics, so signoff words the status of every row whose bench holds them, the whole macro's rows among them, "on the schematic". The model row compares the real-number model, with its parameters from DC runs of the extracted core and loads at the same corner, with the nine settled codes of the whole macro. The mute rows hold the macro muted with the clock stopped low, and the release rows take and release mute at every offset from the clock edges at ff_hot, where an asynchronous release gave a runt phase. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model. All three configurations ended that run with SIGNOFF PASS. The stretch row gates nothing and stays listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Step response, largest error against the running sum of the coefficients, typical | at most 0.5 | 0.0009 | %FS | tt | 0.0009 | 0.0009 | met on the schematic |
-| Step response, largest error against the running sum of the coefficients | at most 0.5 | 0.0017 | %FS | ss_cold | 0.0008 | 0.0017 | met on the schematic |
-| Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.0521 | %FS | tt | 0.0521 | 0.0521 | met on the schematic |
-| Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.0695 | %FS | ss_cold | 0.031 | 0.0695 | met on the schematic |
-| Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 243.67 | uA | tt | 243.67 | 243.67 | met on the schematic |
-| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -53.382 | dBFS | tt sample 4 | -55.532 | -53.382 | met on the schematic |
-| Sigma over mean of the smallest coefficient's tail current | at most 0.05 | 0.0015529 |  | tt, sigma/mean of 30 samples | 0.0015529 | 0.0015529 | met on the schematic |
-| Full-scale swing after trim against 800 mV, 1.8 V, 25 C | at least -0.5, at most 0.5 | -0.1915 | % | ff_hot temp=25 vdd=1.8 | -0.1915 | 0.1297 | met on the schematic |
-| Full-scale swing after trim against 800 mV, at the supply limits, 25 C | at least -1, at most 1 | -0.2653 | % | ff_hot temp=25 vdd=1.62 | -0.2653 | 0.195 | met on the schematic |
-| Full-scale swing before trim (default code) against 800 mV, 1.8 V, 25 C | no limit | -0.1883 | % | tt temp=25 vdd=1.8 | -14.432 | 13.08 | measured on the schematic (stretch) |
-| Trimmed full-scale swing at 0 C and 85 C against its value at 25 C | at least -1, at most 1 | 3.2645 | % | ss_cold temp=85 vdd=1.8 | -1.1165 | 3.2645 | missed on the schematic (stretch) |
-| Trim range, half the span between codes 0 and 127 over its middle | at least 20 | 20.159 | % | ff_hot | 20.159 | 20.177 | met on the schematic |
-| Largest full-scale change between adjacent trim codes | at most 0.4 | 0.39802 | % | ss_cold | 0.39771 | 0.39802 | met on the schematic |
-| Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | at least 90 | 94.752 | dB | ss_cold | 94.752 | 96.299 | met on the schematic |
-| Real-number model against the transistors, nine settled codes | at most 0.2 | 0.0769 | %FS | ss_cold | 0.0312 | 0.0769 | met on the schematic |
-| Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | at least 0.5, at most 3 | 0.8242 | ns | ff_hot | 0.8242 | 1.834 | met on the schematic |
+| Step response, largest error against the running sum of the coefficients | at most 0.5 | 0.0018 | %FS | ss_cold | 0.0008 | 0.0018 | met on the schematic |
+| Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.046 | %FS | tt | 0.046 | 0.046 | met on the schematic |
+| Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.0801 | %FS | ss_cold | 0.0318 | 0.0801 | met on the schematic |
+| Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 244.23 | uA | tt | 244.23 | 244.23 | met on the schematic |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -53.3 | dBFS | tt sample 23 | -55.7 | -53.3 | met on the schematic |
+| Sigma over mean of the smallest coefficient's tail current | at most 0.05 | 0.0015529 |  | tt, sigma/mean of 30 samples | 0.0015529 | 0.0015529 | met |
+| Full-scale swing after trim against 800 mV, 1.8 V, 25 C | at least -0.5, at most 0.5 | -0.1915 | % | ff_hot temp=25 vdd=1.8 | -0.1915 | 0.1297 | met |
+| Full-scale swing after trim against 800 mV, at the supply limits, 25 C | at least -1, at most 1 | -0.2653 | % | ff_hot temp=25 vdd=1.62 | -0.2653 | 0.195 | met |
+| Full-scale swing before trim (default code) against 800 mV, 1.8 V, 25 C | no limit | -0.1883 | % | tt temp=25 vdd=1.8 | -14.432 | 13.08 | measured (stretch) |
+| Trimmed full-scale swing at 0 C and 85 C against its value at 25 C | at least -1, at most 1 | 3.2645 | % | ss_cold temp=85 vdd=1.8 | -1.1165 | 3.2645 | missed (stretch) |
+| Trim range, half the span between codes 0 and 127 over its middle | at least 20 | 20.159 | % | ff_hot | 20.159 | 20.177 | met |
+| Largest full-scale change between adjacent trim codes | at most 0.4 | 0.39802 | % | ss_cold | 0.39771 | 0.39802 | met |
+| Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | at least 90 | 94.752 | dB | ss_cold | 94.752 | 96.299 | met |
+| Real-number model against the transistors, nine settled codes | at most 0.2 | 0.0882 | %FS | ss_cold | 0.0317 | 0.0882 | met on the schematic |
+| Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | at least 0.5, at most 3 | 0.8198 | ns | ff_hot | 0.8198 | 1.8396 | met on the schematic |
 | Bits at taps 1 and 20 that differ from the delayed input | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Droop of a stored dynamic node over half a clock | at most 50 | 5.4578 | mV | ff_hot | 1.1633 | 5.4578 | met on the schematic |
-| On-resistance of the MSB trim unit's gate switch | at most 1000 | 282.37 | Ohm | ss_cold | 47.607 | 282.37 | met on the schematic |
-| Lowest tail drain voltage, all ones, code 64 | at least 0.6 | 0.77267 | V | ss_cold | 0.77267 | 1.198 | met on the schematic |
-| Lowest Vds of a conducting switch, all ones, code 64 | at least 0.3 | 0.40033 | V | ss_cold | 0.40033 | 0.42833 | met on the schematic |
-| Lowest part, below 800 mV, that code 0 still trims | at least 20 | 20.148 | % | tt | 20.148 | 20.148 | met on the schematic |
-| Highest part, above 800 mV, that code 127 still trims | at least 20 | 20.201 | % | tt | 20.201 | 20.201 | met on the schematic |
+| Droop of a stored dynamic node over half a clock | at most 50 | 7.0062 | mV | ff_hot | 1.1302 | 7.0062 | met on the schematic |
+| On-resistance of the MSB trim unit's gate switch | at most 1000 | 282.37 | Ohm | ss_cold | 47.607 | 282.37 | met |
+| Lowest tail drain voltage, all ones, code 64 | at least 0.6 | 0.77267 | V | ss_cold | 0.77267 | 1.198 | met |
+| Lowest Vds of a conducting switch, all ones, code 64 | at least 0.3 | 0.40033 | V | ss_cold | 0.40033 | 0.42833 | met |
+| Lowest part, below 800 mV, that code 0 still trims | at least 20 | 20.148 | % | tt | 20.148 | 20.148 | met |
+| Highest part, above 800 mV, that code 127 still trims | at least 20 | 20.201 | % | tt | 20.201 | 20.201 | met |
+| Time from the reference's edge until the full scale stays within 0.1% of its final value | at most 60 | 43.932 | us | ff_hot | 42.685 | 43.932 | met |
+| Conduction gap between the phases while mute is taken and released at every offset from the clock edges | at least 0.5, at most 3 | 0.8294 | ns | ff_hot | 0.8294 | 0.8533 | met on the schematic |
+| Phase pulses that turn back before the far rail while mute is taken and released at every offset from the clock edges | at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
+| Step from the settled 4/8 level to the muted output | at least -1, at most 1 | -0.3113 | mV | ss_cold | -0.3113 | -0.0523 | met on the schematic |
+| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | at most 1 | 0.3245 | mV | ss_cold | 0.0544 | 0.3245 | met on the schematic |
+| Supply current of the muted macro with the clock stopped low, vdd pin plus reference | at most 235 | 231.94 | uA | ff_hot | 227.31 | 231.94 | met on the schematic |
+| Supply current of the muted macro with the clock and the reference stopped | at most 10 | 4.2422 | uA | ff_hot | 0.0062 | 4.2422 | met on the schematic |
 
-The drawn core has a configuration of its own, signoff/dac_core.toml, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS and the extraction of dac_core, and holds the core alone at tt, ss_cold, ff_hot and sf_cold (sf, 1.62 V, 0 C) to two rows of the design's own. In the same CI run it passed DRC with no error, LVS with 8,874 devices matched and both of its planted faults, and its rows gave these figures on the merged extraction.
+The drawn core has a configuration of its own, signoff/dac_core.toml, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS and the extraction of dac_core, and holds the core alone at tt, ss_cold, ff_hot and sf_cold (sf, 1.62 V, 0 C) to two rows of the design's own. In the same CI run it passed DRC with no error, LVS and both of its planted faults, and its rows gave these figures on the merged extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Current into outn, all ones, code 64, outputs held at 1.4 V | at least 190, at most 215 | 202.29 | uA | ss_cold | 202.29 | 202.7 | met |
+| Current into outn, all ones, code 64, outputs held at 1.4 V (25 uA x 2550 / 315 = 202 uA) | at least 190, at most 215 | 202.29 | uA | ss_cold | 202.29 | 202.7 | met |
 | On-resistance of the MSB trim unit's gate switch, sf_cold included | at most 1000 | 792.29 | Ohm | sf_cold | 47.607 | 792.29 | met |
 
-The core's configuration also holds two planted faults. A unit wired to the wrong drain bus in the layout script must fail LVS. Tap 1 and its complement crossed at the core's pins in the top level must make the model bench miss model_agreement, because the model reads its currents from the core and loads alone, where that slip is not. The second fault sits in this configuration, although it patches the top level, because this run ends about ten minutes before the macro's, and its two model runs at three corners then take cores that stand idle during the macro's netlist matches. The macro's configuration holds the crossed-taps fault (taps 2 and 3), which the step response catches.
+The core's configuration also holds two planted faults. A unit wired to the wrong drain bus in the layout script must fail LVS. Tap 1 and its complement crossed at the core's pins in the top level must make the model bench miss model_agreement, because the model reads its currents from the core and loads alone, where that slip is not. The second fault sits in this configuration, although it patches the top level, because this run ends several minutes before the macro's, and its two model runs at three corners then take cores that stand idle during the macro's netlist matches. The macro's configuration holds the crossed-taps fault (taps 2 and 3), which the step response catches.
 
-The core is 404.7 um by 631.3 um (0.2555 mm2), drawn in doc/plots/layout.png.
+The drawn loads have a configuration of their own too, signoff/load.toml, with DRC, LVS and extraction of load and one row of the design's own at tt, ss_cold and ff_hot. The trim window is only about 3.4 Ohm of 1972 Ohm and CI extracts capacitance only, so the row holds the larger load at 100 uA, with the resistance of its unshared contact and via paths computed from the counts that layout/load.tcl writes, against one kit resistor of the design's length at the same corner. In the same CI run it passed DRC, LVS and its planted fault, and gave this figure.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Larger load at 100 uA with its unshared head paths, above 16.07 um of res_high_po_2p85 at the same corner | at least 0, at most 0.6 | 0.4813 | Ohm | tt | 0.4813 | 0.4813 | met |
+
+Its planted fault holds the mute pulls of stages 1 to 10 high, the pattern that balances the units without a 50% stream behind it. The muted output is still zero, so only the in-band peak after release (mute_release) catches it. It sits in this configuration because this run ends in seconds, so its mute runs take cores that stand idle during the other runs' netlist matches.
+
+The core is 404.7 um by 631.3 um (0.2555 mm2) and the loads 14.4 um by 22.6 um, both drawn in doc/plots/layout.png.
 
 ## Running it
 
@@ -69,7 +84,7 @@ Run the whole macro at typical (the core is drawn and extracted first, then the 
 make sim
 ```
 
-Run the tests of the project's own scripts, draw and extract the core, then run `signoff run` on every configuration in `signoff/`, side by side (26 minutes on 8 cores in CI):
+Run the tests of the project's own scripts, draw the core and the loads, extract the core, then run `signoff run` on every configuration in `signoff/`, side by side (19 minutes on 8 cores in CI):
 
 ```
 make test
@@ -119,8 +134,8 @@ zeros -0.3995
 | analog/ | one SPICE subcircuit a block: clock_gen, delay_stage, delay_line, dac_core, load and the top level firdac |
 | layout/ | the Magic scripts that draw dac_core and load with their shared drawing procedures, and the merge of the core's extracted netlist |
 | models/ | the real-number SystemVerilog model of the macro |
-| benches/ | ngspice decks, the trim and model command benches, the model's testbench, the Tcl figure scripts in benches/post/, and the crossed corners |
-| signoff/ | the macro's configuration with the copy of the locked limits, the drawn core's configuration, and the pending list |
+| benches/ | ngspice decks, the trim and model command benches, the model's testbench, the Tcl figure scripts in benches/post/, the generator of the release bench's mute schedule, and the crossed corners |
+| signoff/ | the macro's configuration with the copy of the locked limits, the configurations of the drawn core and the drawn loads, and the pending list |
 | trim/ | the production trim procedure |
 | tests/ | tests of the trim procedure, the figure scripts, the merge, the model and the datasheet tables, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/ | the machine check that the make targets run first |

@@ -52,7 +52,7 @@ The DSP changes the duty only at frame boundaries. A frame of duty k holds din h
 | Reference current sunk at iref | | 25 | | uA |
 | Load on each output (next stage) | | 2 | | pF |
 
-The reference and the clock come from the SoC. The reference current charges the mirror's gate line, so the full scale settles only some tens of microseconds after the reference starts. The output is valid once the power-up time in the table below has passed.
+The reference and the clock come from the SoC. The reference current charges the mirror's gate line, so the full scale settles only some tens of microseconds after the reference starts. The output is valid once the power-up time in the table below has passed, 42.7 us at tt and 43.9 us at ff_hot on the extracted core and loads.
 
 ## Electrical characteristics
 
@@ -63,29 +63,36 @@ Figures from the `signoff run signoff/firdac.toml` of CI's `make test` on a clea
 
 | Parameter | Min | Typ | Max | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|
-| Step response, largest error against the running sum of the coefficients, typical | 0.0009 | 0.0009 | 0.0009 | %FS | at most 0.5 | extracted core |
-| Step response, largest error against the running sum of the coefficients | 0.0008 | 0.0009 | 0.0017 | %FS | at most 0.5 | extracted core |
-| Nine settled duty codes, largest distance from the endpoint line, typical | 0.0521 | 0.0521 | 0.0521 | %FS | at most 0.3 | extracted core |
-| Nine settled duty codes, largest distance from the endpoint line | 0.031 | 0.0521 | 0.0695 | %FS | at most 0.3 | extracted core |
-| Total supply current, vdd pin plus reference, 50% duty pattern | 243.7 | 243.7 | 243.7 | uA | at most 500 | extracted core |
-| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | -55.53 | -54.45 | -53.38 | dBFS | at most -40 | extracted core |
-| Sigma over mean of the smallest coefficient's tail current | 0.001553 | 0.001553 | 0.001553 |  | at most 0.05 | extracted core |
-| Full-scale swing after trim against 800 mV, 1.8 V, 25 C | -0.1915 | 0.1297 | 0.1297 | % | at least -0.5, at most 0.5 | extracted core |
-| Full-scale swing after trim against 800 mV, at the supply limits, 25 C | -0.2653 |  | 0.195 | % | at least -1, at most 1 | extracted core |
-| Full-scale swing before trim (default code) against 800 mV, 1.8 V, 25 C | -14.43 | -0.1883 | 13.08 | % | none | extracted core |
-| Trimmed full-scale swing at 0 C and 85 C against its value at 25 C | -1.117 |  | 3.264 | % | at least -1, at most 1 (stretch) | extracted core |
-| Trim range, half the span between codes 0 and 127 over its middle | 20.16 | 20.17 | 20.18 | % | at least 20 | extracted core |
-| Largest full-scale change between adjacent trim codes | 0.3977 | 0.3979 | 0.398 | % | at most 0.4 | extracted core |
-| Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | 94.75 | 95.53 | 96.3 | dB | at least 90 | extracted core |
-| Real-number model against the transistors, nine settled codes | 0.0312 | 0.0569 | 0.0769 | %FS | at most 0.2 | model against extracted core |
-| Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | 0.8242 | 1.144 | 1.834 | ns | at least 0.5, at most 3 | schematic |
+| Step response, largest error against the running sum of the coefficients, typical | 0.0009 | 0.0009 | 0.0009 | %FS | at most 0.5 | extracted core and loads |
+| Step response, largest error against the running sum of the coefficients | 0.0008 | 0.0009 | 0.0018 | %FS | at most 0.5 | extracted core and loads |
+| Nine settled duty codes, largest distance from the endpoint line, typical | 0.046 | 0.046 | 0.046 | %FS | at most 0.3 | extracted core and loads |
+| Nine settled duty codes, largest distance from the endpoint line | 0.0318 | 0.046 | 0.0801 | %FS | at most 0.3 | extracted core and loads |
+| Total supply current, vdd pin plus reference, 50% duty pattern | 244.2 | 244.2 | 244.2 | uA | at most 500 | extracted core and loads |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | -55.7 | -54.44 | -53.3 | dBFS | at most -40 | extracted core and loads |
+| Sigma over mean of the smallest coefficient's tail current | 0.001553 | 0.001553 | 0.001553 |  | at most 0.05 | extracted core and loads |
+| Full-scale swing after trim against 800 mV, 1.8 V, 25 C | -0.1915 | 0.1297 | 0.1297 | % | at least -0.5, at most 0.5 | extracted core and loads |
+| Full-scale swing after trim against 800 mV, at the supply limits, 25 C | -0.2653 |  | 0.195 | % | at least -1, at most 1 | extracted core and loads |
+| Full-scale swing before trim (default code) against 800 mV, 1.8 V, 25 C | -14.43 | -0.1883 | 13.08 | % | none | extracted core and loads |
+| Trimmed full-scale swing at 0 C and 85 C against its value at 25 C | -1.117 |  | 3.264 | % | at least -1, at most 1 (stretch) | extracted core and loads |
+| Trim range, half the span between codes 0 and 127 over its middle | 20.16 | 20.17 | 20.18 | % | at least 20 | extracted core and loads |
+| Largest full-scale change between adjacent trim codes | 0.3977 | 0.3979 | 0.398 | % | at most 0.4 | extracted core and loads |
+| Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | 94.75 | 95.53 | 96.3 | dB | at least 90 | extracted core and loads |
+| Real-number model against the transistors, nine settled codes | 0.0317 | 0.0507 | 0.0882 | %FS | at most 0.2 | model against extracted core and loads |
+| Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | 0.8198 | 1.143 | 1.84 | ns | at least 0.5, at most 3 | schematic |
 | Bits at taps 1 and 20 that differ from the delayed input | 0 | 0 | 0 |  | at most 0 | schematic |
-| Droop of a stored dynamic node over half a clock | 1.163 | 2.245 | 5.458 | mV | at most 50 | schematic |
-| On-resistance of the MSB trim unit's gate switch | 47.61 | 116.7 | 282.4 | Ohm | at most 1000 | extracted core |
-| Lowest tail drain voltage, all ones, code 64 | 0.7727 | 0.9775 | 1.198 | V | at least 0.6 | extracted core |
-| Lowest Vds of a conducting switch, all ones, code 64 | 0.4003 | 0.4233 | 0.4283 | V | at least 0.3 | extracted core |
-| Lowest part, below 800 mV, that code 0 still trims | 20.15 | 20.15 | 20.15 | % | at least 20 | extracted core |
-| Highest part, above 800 mV, that code 127 still trims | 20.2 | 20.2 | 20.2 | % | at least 20 | extracted core |
+| Droop of a stored dynamic node over half a clock | 1.13 | 1.13 | 7.006 | mV | at most 50 | schematic |
+| On-resistance of the MSB trim unit's gate switch | 47.61 | 116.7 | 282.4 | Ohm | at most 1000 | extracted core and loads |
+| Lowest tail drain voltage, all ones, code 64 | 0.7727 | 0.9775 | 1.198 | V | at least 0.6 | extracted core and loads |
+| Lowest Vds of a conducting switch, all ones, code 64 | 0.4003 | 0.4233 | 0.4283 | V | at least 0.3 | extracted core and loads |
+| Lowest part, below 800 mV, that code 0 still trims | 20.15 | 20.15 | 20.15 | % | at least 20 | extracted core and loads |
+| Highest part, above 800 mV, that code 127 still trims | 20.2 | 20.2 | 20.2 | % | at least 20 | extracted core and loads |
+| Time from the reference's edge until the full scale stays within 0.1% of its final value | 42.69 | 42.69 | 43.93 | us | at most 60 | extracted core and loads |
+| Conduction gap between the phases while mute is taken and released at every offset from the clock edges | 0.8294 |  | 0.8533 | ns | at least 0.5, at most 3 | schematic |
+| Phase pulses that turn back before the far rail while mute is taken and released at every offset from the clock edges | 0 |  | 0 |  | at most 0 | schematic |
+| Step from the settled 4/8 level to the muted output | -0.3113 | -0.0904 | -0.0523 | mV | at least -1, at most 1 | extracted core and loads |
+| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | 0.0544 | 0.0941 | 0.3245 | mV | at most 1 | extracted core and loads |
+| Supply current of the muted macro with the clock stopped low, vdd pin plus reference | 227.3 | 227.5 | 231.9 | uA | at most 235 | extracted core and loads |
+| Supply current of the muted macro with the clock and the reference stopped | 0.0062 | 0.06 | 4.242 | uA | at most 10 | extracted core and loads |
 
 <!-- end of electrical characteristics -->
 
@@ -127,11 +134,11 @@ To power down:
 1. Send 50% frames (duty 4/8) for at least 20 clocks, so that the line holds them.
 2. Set mute while clk is low, after the falling edge that captures the second one of a frame. The line then already holds the muted pattern, and the output moves only by the muted step in the table.
 3. Stop the clock low.
-4. Stop the reference current. The macro then draws only its leakage (muted current with the reference stopped, in the table).
+4. Stop the reference current. The macro then draws only its leakage, at most 4.2 uA at ff_hot (muted current with the reference stopped, in the table).
 
 To resume:
 
-1. Start the reference current with the clock stopped and mute high, and wait for the power-up time in the table.
+1. Start the reference current with the clock stopped and mute high, and wait for the power-up time in the table, at most 43.9 us at the three corners.
 2. Start the clock, and clear mute while clk is low.
 3. Send the rest of the held frame (two ones, then four zeros), then whole frames. The output then leaves zero without a transient, and the in-band peak of the release in the table is all that is heard.
 

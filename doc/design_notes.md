@@ -42,11 +42,11 @@ mute passes a static latch in clock_gen that is transparent while clk is low, an
 
 **Release wave went back in time.** wrdata's default eight digits printed two points 10 fs apart at 3.59 us as equal, and the figure script refused the file. The release deck sets `numdgt=12`.
 
-**Release sweep cost.** The release bench releases mute 69 times in 117 clocks, every 0.25 ns within 3 ns of both clock edges and 18 times spread over the rest of the clock. A first schedule of 0.5 ns steps cost 3.9 CPU-minutes over the three corners and found no runt at any of them (gap 1.127 to 1.158 ns at tt, 1.802 to 1.859 ns at ss_cold, 0.831 to 0.852 ns at ff_hot). The rows release_gap and release_runts hold the finer schedule at ff_hot only, where the runt was met, at 2.4 CPU-minutes (no runt, gap 0.824 to 0.854 ns).
+**Release sweep cost.** The release bench releases mute 69 times in 117 clocks, every 0.25 ns within 3 ns of both clock edges and 18 times spread over the rest of the clock. A first schedule of 0.5 ns steps cost 3.9 CPU-minutes over the three corners and found no runt at any of them (gap 1.127 to 1.158 ns at tt, 1.802 to 1.859 ns at ss_cold, 0.831 to 0.852 ns at ff_hot). The rows release_gap and release_runts hold the finer schedule at ff_hot only, where the runt was met, at 2.4 CPU-minutes (no runt, gap 0.824 to 0.854 ns). benches/release_schedule.tcl writes that schedule into the deck, and the final CI run gave no runt and a gap of 0.829 to 0.853 ns on it.
 
 **Droop reading at ss_cold.** With the pulls in place the droop figure rose from 1.16 to 3.22 mV at ss_cold and from 5.46 to 7.01 mV at ff_hot. At ff_hot the extra 1.5 mV is the leakage of the pull-up on stage 10. At ss_cold it is not leakage. The phases now switch later, so the reading window, which starts 5 ns after each clock edge, catches the tail of the edge's coupling into the stored node, and the same waves read from 6 or 7 ns give 0.9 to 1.1 mV. The window was left as it is, which reads high.
 
-**Muted and released macro.** The mute bench plays 50% frames from a muted operating point, mutes again after the second one of a frame and stops the clock. At tt it gave a step of -0.210 mV from the running level to the muted output, an in-band release peak of 0.219 mV, 227.47 uA of muted supply current and 0.025 uA with the reference stopped (`signoff sim signoff/firdac.toml mute --corner tt --schematic`). With the pulls holding stages 1 to 10 high instead, the muted output was the same but the release peak was 12.7 mV, which is the planted fault held_pattern.
+**Muted and released macro.** The mute bench plays 50% frames from a muted operating point, mutes again after the second one of a frame and stops the clock. At tt it gave a step of -0.210 mV from the running level to the muted output, an in-band release peak of 0.219 mV, 227.47 uA of muted supply current and 0.025 uA with the reference stopped (`signoff sim signoff/firdac.toml mute --corner tt --schematic`). With the pulls holding stages 1 to 10 high instead, the muted output was the same but the release peak was 12.7 mV, which is the planted fault held_pattern. In the final CI run of the mute's landing, on the extracted core and loads at tt, ss_cold and ff_hot, the step was -0.052 to -0.311 mV, the release peak 0.054 to 0.325 mV, the muted supply current 227.3 to 231.9 uA, and 0.006 to 4.24 uA with the reference stopped.
 
 ## Whole macro
 
@@ -80,7 +80,7 @@ The core is drawn by layout/dac_core.tcl and signed off on its merged extraction
 
 ## Loads drawn
 
-The loads are drawn by layout/load.tcl as four res_high_po_2p85 of l = 16.07 um from one generator cell, a dummy, outp, outn and a dummy, in the same orientation, inside a guard ring that ties the substrate. A metal1 strap joins the two vdd heads, and outp and outn leave their heads on metal2. The cell is 14.4 um by 22.6 um. The script counts each unshared path's cuts, 48 mcon from each head to the vdd strap (0.194 Ohm) and 48 mcon and 48 via1 from each head to its output (0.288 Ohm), with mcon at 9.3 Ohm and via1 at 4.5 Ohm from the kit's Magic tech file, and writes them to build/layout/load_paths.txt. signoff/load.toml holds the larger load with those paths against one kit resistor of l = 16.07 um in the same run, 0.4813 Ohm at tt, ss_cold and ff_hot against 0 to 0.6 Ohm.
+The loads are drawn by layout/load.tcl as four res_high_po_2p85 of l = 16.07 um from one generator cell, a dummy, outp, outn and a dummy, in the same orientation, inside a guard ring that ties the substrate. A metal1 strap joins the two vdd heads, and outp and outn leave their heads on metal2. The cell is 14.4 um by 22.6 um. The script counts each unshared path's cuts, 48 mcon from each head to the vdd strap (0.194 Ohm) and 48 mcon and 48 via1 from each head to its output (0.288 Ohm), with mcon at 9.3 Ohm and via1 at 4.5 Ohm from the kit's Magic tech file, and writes them to build/layout/load_paths.txt. signoff/load.toml holds the larger load with those paths against one kit resistor of l = 16.07 um in the same run, 0.4813 Ohm at tt, ss_cold and ff_hot against 0 to 0.6 Ohm. With the drawn loads in the macro's configuration, the final CI run of their landing gave trim reaches of 20.148% below and 20.201% above 800 mV at tt, as on the schematic, because CI extracts capacitance only and the loads' own resistance is the kit's.
 
 **A limit on resistance alone cannot see the window.** The trim window is about 3.4 Ohm of 1972 Ohm, while the corners move the loads from 1745 to 2210 Ohm (`signoff run signoff/load.toml`). The row therefore holds the drawn load's excess over the design's resistor at the same corner. A length one grid step (5 nm) longer reads 1.05 Ohm and one step shorter -0.09 Ohm, and both miss (schematic copies of the bench at tt).
 
@@ -94,7 +94,7 @@ The loads are drawn by layout/load.tcl as four res_high_po_2p85 of l = 16.07 um 
 
 ## Power-up
 
-The power-up bench (benches/powerup.sp) starts the reference with a 10 ns edge at 1 us, the supplies up, from the operating point with the reference off, and gives the time until v(outp) - v(outn) at all ones stays within 0.1% of its value at the operating point with the reference on. On the schematic it gave 41.8 us at tt, 42.5 us at ss_cold and 43.0 us at ff_hot (`signoff sim signoff/firdac.toml powerup --corner tt --schematic`, and likewise), against the design's own limit of 60 us.
+The power-up bench (benches/powerup.sp) starts the reference with a 10 ns edge at 1 us, the supplies up, from the operating point with the reference off, and gives the time until v(outp) - v(outn) at all ones stays within 0.1% of its value at the operating point with the reference on. On the schematic it gave 41.8 us at tt, 42.5 us at ss_cold and 43.0 us at ff_hot (`signoff sim signoff/firdac.toml powerup --corner tt --schematic`, and likewise), against the design's own limit of 60 us. The final CI run of the mute's landing gave 42.7 to 43.9 us on the extracted core and loads.
 
 **Long steps under the trapezoidal rule.** With a 250 ns maximum step and the default trapezoidal rule the swing showed a false overshoot of about 0.1 mV and a slow tail, and the bench reported 49.2 us at tt against 41.75 us with a 50 ns step. Gear integration gives 41.75 us at 250 ns steps, so the deck uses it and keeps the run near 3 CPU-seconds.
 
@@ -162,22 +162,28 @@ The schematic column is from single-threaded `signoff sim` runs of the first cut
 | clock_gen | 12 s | 14 s | |
 | delay_line | 57 s | 48 s | |
 | model | 130 s | 207 to 215 s | 10 min |
+| mute | 44 s | 78 to 101 s | |
+| release (ff_hot only) | 173 s | 242 s | |
+| powerup | 3 s | 3 to 6 s | |
 
-The model row is from the CI run of the model's landing (see below). Its schematic figure is the single `signoff sim` at tt, and both are wall times of three transients side by side with the block run beside them.
+The model row is from the CI run of the model's landing. Its schematic figure is the single `signoff sim` at tt, and both are wall times of three transients side by side with the block run beside them. The mute, release and power-up rows come from `signoff sim ... --schematic` at tt (release at ff_hot) and from the final CI run of the mute's landing (see below), which also simulated the drawn loads.
 
-The slowest residue samples run past their 1.5 min budget while the average stays within it. The drawn core costs more in the checks around the benches than in the benches. Each netlist match of the core against its schematic takes netgen 4.5 to 7.5 min on one thread, because the 2928 units in parallel sets are symmetries that it breaks one at a time (see Drawn core). The CI run of the model's landing (`bash .ci/run` on a clean clone with an empty HOME, exit 0) gave these times.
+The slowest residue samples run past their 1.5 min budget while the average stays within it. The drawn core costs more in the checks around the benches than in the benches. Each netlist match of the core against its schematic takes netgen 4.5 to 7.5 min on one thread, because the 2928 units in parallel sets are symmetries that it breaks one at a time (see Drawn core). The final CI run of the mute's landing (`bash .ci/run` on a clean clone with an empty HOME, after the Debian packages that the tests use were removed, exit 0) gave these times.
 
 | Step | Time | Where |
 |---|---|---|
-| packages, unit tests, `make layout` and `make extract` | 62 s | one thread each, before the configurations start |
-| DRC, LVS, pex and the core's rows | 5.4 min | signoff/dac_core.toml, beside the macro's matches |
-| model fault | 6.0 min | signoff/dac_core.toml, the model bench at three corners on the core's schematic, clean and patched |
-| layout fault | 74 s | signoff/dac_core.toml, redraw and LVS of the patched script, beside the clean model run |
-| matches of the macro's run | 11.8 min | signoff/firdac.toml, the merged netlist (4.3 min) and then the extraction (7.5 min) against the schematic |
-| benches of the macro's run | 12.0 min | signoff/firdac.toml, on 8 cores |
-| crossed-taps fault | 90 s | signoff/firdac.toml, the step bench on the core's schematic, clean and patched |
+| packages, unit tests, `make layout` and `make extract` | 41 s | one thread each, before the configurations start |
+| DRC, LVS, pex and the loads' row | 5 s | signoff/load.toml |
+| held-pattern fault | 80 s | signoff/load.toml, the mute bench at three corners on the core's schematic, clean and patched |
+| DRC, LVS, pex and the core's rows | 3.5 min | signoff/dac_core.toml, beside the macro's matches |
+| model fault and layout fault | 3.3 min | signoff/dac_core.toml |
+| matches of the macro's run | 7.1 min | signoff/firdac.toml, the core's merged netlist and extraction against the schematic |
+| benches of the macro's run | 9.7 min | signoff/firdac.toml, on 8 cores |
+| crossed-taps fault | 102 s | signoff/firdac.toml, the step bench on the core's schematic, clean and patched |
 
-The whole run took 26.4 min on 8 cores and 155 CPU-min. The two configurations run side by side, so the core's own 11.4 min, its model fault included, sit under the macro's netlist matches.
+The whole run took 19.1 min on 8 cores. The three configurations run side by side, so the loads' run and the core's, with their faults, sit under the macro's netlist matches. The CPU time of the whole run was not measured. A first CI run of the same work, while other simulations ran on the machine, took 22.9 min, with 9.7 min in the macro's matches. The CI run of the model's landing took 26.4 min and 155 CPU-min, with 11.8 min in the macro's matches, so netgen's time varies by several minutes from run to run.
+
+**Held-pattern fault beside the matches.** The held-pattern fault reruns the mute bench at three corners, clean and patched. It is held in the loads' configuration, whose own checks end in seconds, so it runs while netgen compares the core's netlists in the other two runs. The patch touches only the delay line, which every configuration reads from the same tree.
 
 **Model fault beside the macro's matches.** The model fault reruns the model bench at three corners twice, once clean and once patched, about 6 min of wall time on 8 cores. Held in the macro's configuration it would run after the macro's benches, and the whole run would have come to about 32 min. It is held in the core's configuration, whose run ends while netgen still compares the macro's netlists on one thread, so the fault takes cores that would stand idle. The patch touches only the top level, which both configurations read from the same tree.
 
