@@ -113,7 +113,7 @@ The in-band SNR is set by the PWM format of the stream, whose pulse centre moves
 
 ## Typical curves
 
-The step response and the settled codes come from the whole macro at tt on the extracted core. The trim curve and the noise density come from the core and loads at each corner, and the sine spectrum from the model.
+The step response and the settled codes come from the whole macro at tt on the extracted core and loads, drawn by `make plots` with the mute input in place. The trim curve and the noise density come from the core and loads at each corner, and the sine spectrum from the model.
 
 ![Step response](plots/step.png)
 
