@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] clock_gen.tcl]
 
 namespace eval release {
     variable columns {ph1 0 ph1b 1 ph2 2 ph2b 3 clk 4 mute 5}
-    variable threshold 0.3
     variable settle 10e-9
 }
 
@@ -13,9 +12,8 @@ namespace eval release {
 # before it crosses back.
 proc release::runts {wave vdd} {
     variable columns
-    variable threshold
-    set low $threshold
-    set high [expr {$vdd - $threshold}]
+    set low $clock_gen::threshold
+    set high [expr {$vdd - $clock_gen::threshold}]
     set times [dict get $wave time]
 
     set found {}
@@ -94,9 +92,8 @@ proc release::edges {wave vdd} {
 # Count the crossings of the four gate levels of one edge inside a window
 proc release::moves {wave vdd closing opening from to} {
     variable columns
-    variable threshold
-    set low $threshold
-    set high [expr {$vdd - $threshold}]
+    set low $clock_gen::threshold
+    set high [expr {$vdd - $clock_gen::threshold}]
     set count 0
     foreach {name level direction} [list ph$closing $low fall ph${closing}b $high rise \
             ph$opening $low rise ph${opening}b $high fall] {
