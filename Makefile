@@ -57,51 +57,60 @@ clean:
 	rm -rf build
 
 # Extract the drawn core and merge its fingers into units and folded devices
+# The drawn delay line is extracted too, as the clock generator's load in its own configuration.
 extract: layout
 	$(MAGIC) layout/extract.tcl
 	@mkdir -p build/merged
 	tclsh layout/merge.tcl build/extracted/dac_core.spice build/merged/dac_core.spice analog/dac_core.spice dac_core
+	$(SIGNOFF) extract signoff/delay_line.toml delay_line
 
 # Crossed corners, outside CI
 CROSSINGS := ss_cold_high ss_hot ff_hot_low ff_cold_high ss_cold_rclow ff_hot_rchigh sf_cold fs_cold
-CROSSING_BENCHES := step noise trim_sweep delay_line trim_switch switch_edge taps clock_gen trim
-CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
+CROSSING_BENCHES := step noise trim_sweep delay_line trim_switch switch_edge taps clock_gen
+comma := ,
+space := $(empty) $(empty)
+CROSSING_LIST := $(subst $(space),$(comma),$(CROSSINGS))
 
-# Run every short bench once at each crossed corner, keeping every log
+# Run the short benches at every crossed corner, keeping both logs
 # The reach rows hold about the typical part only, so their misses here are listed and pass.
-crossings: $(CROSSING_LOGS)
+crossings: build/crossings/benches.log build/crossings/trim.log
 	@echo "Rows missed or not measured at the crossed corners"
-	@grep -H -e ", missed" -e ", not measured" $(CROSSING_LOGS) || echo "none"
-	@! grep -h -e ", missed" -e ", not measured" $(CROSSING_LOGS) | grep -qv "^row trim_reach_"
+	@grep -H -e ", missed" -e ", not measured" $^ || echo "none"
+	@! grep -h -e ", missed" -e ", not measured" $^ | grep -qv "^row trim_reach_"
 
-# Give each run its own folder, so corners of one bench can run at once
-# signoff exits 1 on a missed row as well, so only a run that printed no figure stops here.
-$(CROSSING_LOGS): | extract
-
-build/crossings/%.log: benches/crossings.toml
+# Give every bench and corner one call
+# Each call that holds the drawn core repeats its netlist matches for minutes, so the benches
+# share one call and the trim, read at 1.8 V and 25 C as production does, a second. signoff
+# exits 1 on a missed row as well, so only a bench and corner that printed no figure stops here.
+build/crossings/benches.log: benches/crossings.toml | extract
 	@mkdir -p $(@D)
-	@echo "signoff sim $(*D) --corner $(*F)"
-	@$(SIGNOFF) sim benches/crossings.toml $(*D) --corner $(*F) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
-	@grep -Eq "^$(*D) [^:]*: [a-z0-9_]+=[-0-9.]" $@.part || { cat $@.part; exit 1; }
+	@echo "signoff sim $(CROSSING_BENCHES) at $(CROSSING_LIST)"
+	@$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_LIST) --samples 0 -j 6 --out build/crossings/benches > $@.part 2>&1; echo "exit $$?" >> $@.part
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+		grep -Eq "^$$bench $$corner: [a-z0-9_]+=[-0-9.]" $@.part || { cat $@.part; echo "no figure from $$bench at $$corner"; exit 1; }; \
+	done; done
 	@mv $@.part $@
 
-# Read the trim at 1.8 V and 25 C, as production does
-build/crossings/trim/%.log: benches/crossings.toml
+build/crossings/trim.log: benches/crossings.toml | extract
 	@mkdir -p $(@D)
-	@echo "signoff sim trim --corner $* at 1.8 V, 25 C"
-	@$(SIGNOFF) sim benches/crossings.toml trim --corner $* --samples 0 -j 1 --at vdd=1.8 --at temp=25 --out build/crossings/trim/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
-	@grep -Eq "^trim [^:]*: [a-z0-9_]+=[-0-9.]" $@.part || { cat $@.part; exit 1; }
+	@echo "signoff sim trim at $(CROSSING_LIST), 1.8 V, 25 C"
+	@$(SIGNOFF) sim benches/crossings.toml trim --corner $(CROSSING_LIST) --samples 0 -j 2 --at vdd=1.8 --at temp=25 --out build/crossings/trim > $@.part 2>&1; echo "exit $$?" >> $@.part
+	@for corner in $(CROSSINGS); do \
+		grep -Eq "^trim $$corner[^:]*: [a-z0-9_]+=[-0-9.]" $@.part || { cat $@.part; echo "no figure from trim at $$corner"; exit 1; }; \
+	done
 	@mv $@.part $@
 
-# Draw the matched core and the loads
+# Draw the matched core, the loads, the delay line and the clock generator
 layout:
 	@mkdir -p build/layout
 	$(MAGIC) layout/dac_core.tcl
 	$(MAGIC) layout/load.tcl
+	$(MAGIC) layout/delay_line.tcl
+	$(MAGIC) layout/clock_gen.tcl
 
-# Draw the picture of the drawn core and loads
+# Draw the picture of the drawn blocks
 layout-plot: layout
-	$(PYTHON_EXE) doc/plots/layout.py build/layout/dac_core.gds build/layout/load.gds doc/plots/layout.png
+	$(PYTHON_EXE) doc/plots/layout.py build/layout/dac_core.gds build/layout/load.gds build/layout/delay_line.gds build/layout/clock_gen.gds doc/plots/layout.png
 
 # Long records on the model, outside CI
 # The model bench exits 1 on a missed row, so its status goes into its log and the records

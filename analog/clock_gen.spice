@@ -4,10 +4,10 @@
 * Clock delay to the input gate
 * Only the rising edge of cd is slowed. The mute latch closes as clk rises and settles before cd
 * reaches the input gate, so a mute edge just ahead of the rising clock cannot cut a phase short.
-xj0n cs clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow fall, sets the latch margin
+xj0n cs clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow fall, sets the latch margin
 xj0p cs clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; fast edge
 xj1n cd cs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fast edge
-xj1p cd cs vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow rise, sets the latch margin
+xj1p cd cs vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow rise, sets the latch margin
 
 * Mute latch enable, le = nor(clk, cd)
 * The latch opens only once cd is low too, when the input gate already sees a low clock.
@@ -29,7 +29,7 @@ xl5n l3 leb l1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xl5p l3 le l1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback gate, minimum
 
 * Mute line drivers
-xm0n muted l2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 21 pull gates and 60 fF, static
+xm0n muted l2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 21 pull gates and 60 fF of drawn line, static
 xm0p muted l2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice n
 xm1n mutedb l3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as muted
 xm1p mutedb l3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice n
@@ -66,7 +66,7 @@ xt1n a1 vdd d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xt1p a1 vss d1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches the inverter delay
 
 * Phase 1 drivers
-xd1n ph1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 21 gates and 60 fF, edges under 1.1 ns at ss_cold
+xd1n ph1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 21 gates and 74 fF of drawn line
 xd1p ph1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice n
 xe1n ph1b d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same load as ph1
 xe1p ph1b d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice n
@@ -95,10 +95,11 @@ xf1p2 f1 ph1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 * Phase 1 end delay
 * Only the falling edge of f1 is slowed. The long devices set the non-overlap gap, about 0.8 ns
-* at ff_hot and 1.8 ns at ss_cold.
+* at ff_hot and 2.1 ns at ss_cold with the drawn wiring, whose 13 fF on f1d and 5 fF on h1 the
+* lengths are sized for.
 xh1n h1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fast edge
-xh1p h1 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow rise, sets the gap
-xk1n f1d h1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow fall, sets the gap
+xh1p h1 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow rise, sets the gap
+xk1n f1d h1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow fall, sets the gap
 xk1p f1d h1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; fast edge
 
 * Phase 2 window sense, f2 = ph2 or not ph2b
@@ -111,7 +112,7 @@ xf2p2 f2 ph2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 * Phase 2 end delay
 xh2n h2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as phase 1
-xh2p h2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as phase 1
-xk2n f2d h2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as phase 1
+xh2p h2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as phase 1
+xk2n f2d h2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as phase 1
 xk2p f2d h2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as phase 1
 .ends clock_gen

@@ -38,16 +38,4 @@ xdin ndo nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xdip ndo nd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; copy of the master inverter
 xdrn nd muted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the mute pull, to vss
 xdrp nd mutedb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the mute pull, to vss
-
-* Phase line wiring
-* Each phase line runs about 300 um along the row, taken as 0.2 fF/um on met1.
-cph1 ph1 vss 60f ; 300 um
-cph1b ph1b vss 60f ; 300 um
-cph2 ph2 vss 60f ; 300 um
-cph2b ph2b vss 60f ; 300 um
-
-* Mute line wiring
-* muted and mutedb run along the row beside the phase lines.
-cmuted muted vss 60f ; 300 um
-cmutedb mutedb vss 60f ; 300 um
 .ends delay_line

@@ -1,5 +1,4 @@
 * FIR-DAC settled duty codes
-.include analog/delay_line.spice
 .include analog/firdac.spice
 
 * timing

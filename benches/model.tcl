@@ -320,8 +320,7 @@ proc model_bench::write_macro_deck {path codes wave} {
     set bits [bits $codes]
     set lines [list "FIR-DAC, duty codes [join $codes {, }] for the model bench" ""]
     lappend lines ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"
-    lappend lines ".include [file join $root analog delay_line.spice]" \
-        ".include [file join $root analog firdac.spice]" ""
+    lappend lines ".include [file join $root analog firdac.spice]" ""
 
     lappend lines "* timing" ".param period = [expr {$period * 1e9}]n" ".param edge = 0.5n" \
         ".param first_rise = 10n" ""

@@ -1,5 +1,4 @@
 * FIR-DAC mute release and entry
-.include analog/delay_line.spice
 .include analog/firdac.spice
 .option klu
 
@@ -84,19 +83,25 @@ let idd = {$muted}.idd
 let bias = {$muted}.bias
 
 * muted operating point with the reference stopped
-alter iref dc = 0
-op
+* The reference is swept down from the muted point rather than solved afresh at zero. A fresh
+* operating point of the drawn blocks without it failed every homotopy and fell back to a
+* transient op, which left the clock generator's loops part-way and read 4.1 uA at tt.
+dc iref 25u 0 -2.5u
 strcmp failed $curplot const
 if $failed eq 0
-  echo error: operating point without the reference failed
+  echo error: the sweep of the reference to zero failed
   quit 1
 end
-let leak = -i(vdd) - i(vref)
+if length(v(iref)) ne 11
+  echo error: the sweep of the reference stopped short of zero
+  quit 1
+end
+let supply = -i(vdd) - i(vref)
+let leak = supply[10]
 echo leakage current of $&leak A
 set stopped = $curplot
 setplot const
 let leak = {$stopped}.leak
-alter iref dc = 25u
 
 * release, play and mute again from the muted operating point
 run

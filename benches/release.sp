@@ -1,5 +1,4 @@
 * Mute released against the clock edges
-.include analog/delay_line.spice
 
 .param period=81.380208n
 .param edge=0.5n

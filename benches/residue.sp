@@ -1,5 +1,4 @@
 * FIR-DAC carrier residue at half duty
-.include analog/delay_line.spice
 .include analog/firdac.spice
 
 * timing

@@ -1,5 +1,4 @@
 * FIR-DAC step response
-.include analog/delay_line.spice
 .include analog/firdac.spice
 
 * timing

@@ -3,9 +3,6 @@
 namespace eval datasheet {
     variable begin "<!-- electrical characteristics, written by doc/datasheet.tcl -->"
     variable end "<!-- end of electrical characteristics -->"
-
-    # Rows of blocks that are not drawn are simulated from their schematics alone.
-    variable schematic_benches {clock_gen delay_line release}
 }
 
 # Read the [[spec]] rows of configuration files in their order
@@ -97,9 +94,9 @@ proc datasheet::values {path} {
                 || ![string is double -strict [lindex $fields 2]]} {
             error "$path line $number is garbled: '$line'"
         }
-        lassign $fields row where value
+        lassign $fields row where value unit netlist
         regexp {^([A-Za-z0-9_]+),?\s*(.*)$} $where -> corner point
-        dict lappend values $row [list $corner $value $point]
+        dict lappend values $row [list $corner $value $point $netlist]
     }
     return $values
 }
@@ -165,7 +162,6 @@ proc datasheet::limit {row} {
 
 # Make the table of every row, with the netlist that each came from
 proc datasheet::table {rows values} {
-    variable schematic_benches
     set lines [list "| Parameter | Min | Typ | Max | Unit | Limit | Netlist |" "|---|---|---|---|---|---|---|"]
     foreach row $rows {
         set name [dict get $row name]
@@ -176,12 +172,12 @@ proc datasheet::table {rows values} {
             continue
         }
         lassign [spread [dict get $values $name]] least typical greatest
-        if {$bench in $schematic_benches} {
+        if {"schematic" in [lmap entry [dict get $values $name] {lindex $entry 3}]} {
             set netlist "schematic"
         } elseif {$bench eq "model"} {
-            set netlist "model against extracted core and loads"
+            set netlist "model against extracted blocks"
         } else {
-            set netlist "extracted core and loads"
+            set netlist "extracted blocks"
         }
         lappend lines "| [dict get $row about] | [number $least] | [number $typical] | [number $greatest] | $unit | [limit $row] | $netlist |"
     }

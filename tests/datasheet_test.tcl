@@ -41,7 +41,7 @@ foreach {case file} {forward values.csv reversed values_reversed.csv} {
     set gap [cells [table_line $table "Conduction gap, both polarities"]]
     report [expr {[lrange $gap 1 3] eq {0.8242 1.144 1.834}}] gap_spread_$case "gave [lrange $gap 1 3], typical the mean of both tt values"
     report [expr {[lindex $gap 6] eq "schematic"}] gap_netlist_$case "gave [lindex $gap 6]"
-    report [expr {[lindex $codes 6] eq "extracted core and loads"}] codes_netlist_$case "gave [lindex $codes 6]"
+    report [expr {[lindex $codes 6] eq "extracted blocks"}] codes_netlist_$case "gave [lindex $codes 6]"
 }
 set drift [cells [table_line $table "Trimmed drift"]]
 report [expr {[lrange $drift 1 3] eq {-1.12 {} 3.26}}] drift_spread "gave [lrange $drift 1 3], no typical over two temperatures"
@@ -49,7 +49,7 @@ report [expr {[lindex $drift 5] eq "at least -1, at most 1 (stretch)"}] drift_li
 set model [cells [table_line $table "Model against the transistors"]]
 report [expr {[lindex $model 6] eq "not measured" && [lindex $model 2] eq ""}] model_not_measured "gave [join $model {, }]"
 set quoted [datasheet::values [file join $cases values.csv]]
-report [expr {[dict get $quoted coefficient_sigma] eq {{tt 0.0015528 {sigma/mean of 30 samples}}}}] values_quoted_where "gave [dict get $quoted coefficient_sigma]"
+report [expr {[dict get $quoted coefficient_sigma] eq {{tt 0.0015528 {sigma/mean of 30 samples} configured}}}] values_quoted_where "gave [dict get $quoted coefficient_sigma]"
 expect typical_single {lindex [datasheet::spread {{ss_cold 1.0} {tt 2.0} {ff_hot 3.0}}] 1} 2.0 0
 expect typical_samples {lindex [datasheet::spread {{tt 1.0 {sample 1}} {tt 2.0 {sample 2}} {ff_hot 3.0}}] 1} 1.5 0
 expect typical_one_point {lindex [datasheet::spread {{tt 1.0 {temp=25 vdd=1.8}} {ff_hot 3.0 {temp=25 vdd=1.8}}}] 1} 1.0 0

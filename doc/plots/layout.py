@@ -18,7 +18,8 @@ LAYERS = [
     ((200, 0), 0x000000, 0, "caption"),
 ]
 
-# Enlarge a smaller block until it stands at least this part of the first one's height
+# Enlarge a smaller block until it stands at least this part of the first one's height, or
+# until it would grow wider than the first one
 SMALLEST_PART = 0.4
 
 
@@ -47,14 +48,16 @@ def main(arguments):
     captions = []
     x = 0.0
     first_height = None
+    first_width = None
     for gds in sources:
         source, top = read_top(gds)
         box = top.dbbox()
         print(f"layout.py: {top.name} is {box.width():.1f} um by {box.height():.1f} um")
         if first_height is None:
             first_height = box.height()
+            first_width = box.width()
         scale = 1
-        while scale * box.height() < SMALLEST_PART * first_height:
+        while scale * box.height() < SMALLEST_PART * first_height and (scale + 1) * box.width() <= first_width:
             scale += 1
         for layer in source.layer_indexes():
             source.clear_layer(layer, db.Shapes.STexts)
@@ -66,7 +69,7 @@ def main(arguments):
         if scale > 1:
             words += f", drawn {scale} times larger"
         captions.append((words, x, -0.03 * first_height))
-        x += scale * box.width() + 0.15 * first_height
+        x += max(scale * box.width(), 0.8 * first_height / 60 * len(words)) + 0.1 * first_height
     captions.append((f"drawn by doc/plots/layout.py from {' and '.join(sources)}", 0.0, -0.08 * first_height))
 
     # Write the captions
@@ -86,7 +89,7 @@ def main(arguments):
     view.set_config("text-visible", "true")
     view.set_config("default-text-size", str(text_size))
     view.set_config("apply-text-trans", "false")
-    view.set_config("text-font", "1")
+    view.set_config("text-font", "0")
     index = view.show_layout(layout, False)
     view.active_cellview().cell = picture
     view.max_hier()

@@ -1,0 +1,3 @@
+* Clock generator on the extracted delay line
+.include build/extracted/delay_line.spice
+.include benches/include/clock.sp

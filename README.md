@@ -20,7 +20,7 @@ The coefficients are the three-fold convolution of an 8-tap moving average with 
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every row simulates the drawn core from its merged extraction (build/merged/dac_core.spice) and the drawn loads from Magic's extraction of their layout. The clock generator and the delay line are not drawn yet and come from their schematics, so signoff words the status of every row whose bench holds them, the whole macro's rows among them, "on the schematic". The model row compares the real-number model, with its parameters from DC runs of the extracted core and loads at the same corner, with the nine settled codes of the whole macro. The mute rows hold the macro muted with the clock stopped low, and the release rows take and release mute at every offset from the clock edges at ff_hot, where an asynchronous release gave a runt phase. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model. All three configurations ended that run with SIGNOFF PASS. The stretch row gates nothing and stays listed in signoff/pending.
+The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every block is drawn, and every row simulates the core from its merged extraction (build/merged/dac_core.spice) and the loads, the delay line and the clock generator from Magic's extraction of their layouts. The wires between the blocks are still estimated capacitors in the top level (analog/firdac.spice), because the macro's top level is not drawn yet. The model row compares the real-number model, with its parameters from DC runs of the extracted core and loads at the same corner, with the nine settled codes of the whole macro. The mute rows hold the macro muted with the clock stopped low, and the release rows take and release mute at every offset from the clock edges at ff_hot, where an asynchronous release gave a runt phase. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model. All three configurations ended that run with SIGNOFF PASS. The stretch row gates nothing and stays listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ Run the whole macro at typical (the core is drawn and extracted first, then the 
 make sim
 ```
 
-Run the tests of the project's own scripts, draw the core and the loads, extract the core, then run `signoff run` on every configuration in `signoff/`, side by side (19 minutes on 8 cores in CI):
+Run the tests of the project's own scripts, draw every block, extract the core and the delay line, then run `signoff run` on every configuration in `signoff/`, side by side (19 minutes on 8 cores in CI):
 
 ```
 make test
@@ -94,12 +94,12 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the core into build/layout/dac_core.gds with layout/dac_core.tcl and the loads into build/layout/load.gds with layout/load.tcl |
-| `make extract` | extracts the drawn core flat with Magic (layout/extract.tcl) and merges its fingers into build/merged/dac_core.spice with layout/merge.tcl, which takes the port order from the schematic |
+| `make layout` | draws the core, the loads, the delay line and the clock generator into build/layout/ with layout/dac_core.tcl, load.tcl, delay_line.tcl and clock_gen.tcl |
+| `make extract` | extracts the drawn core flat with Magic (layout/extract.tcl) and merges its fingers into build/merged/dac_core.spice with layout/merge.tcl, which takes the port order from the schematic, and extracts the drawn delay line into build/extracted/delay_line.spice with `signoff extract` for the clock generator's configuration |
 | `make plots` | runs the typical benches, and the trim sweep and noise at the three corners, on the extracted core, and draws doc/plots/step.png, codes.png, trim.png and noise.png with gnuplot |
 | `make records` | runs the long records on the model and writes doc/records.md, outside CI |
-| `make layout-plot` | draws doc/plots/layout.png from both GDS files with KLayout's Python module (`$PYTHON_EXE`) |
-| `make -j3 crossings` | runs the short benches at the crossed corners of benches/crossings.toml, outside CI |
+| `make layout-plot` | draws doc/plots/layout.png from the four GDS files with KLayout's Python module (`$PYTHON_EXE`) |
+| `make -j2 crossings` | runs the short benches at the crossed corners of benches/crossings.toml in two `signoff sim` calls, outside CI |
 
 The PNGs in the repository were drawn by these targets.
 
@@ -132,10 +132,10 @@ zeros -0.3995
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block: clock_gen, delay_stage, delay_line, dac_core, load and the top level firdac |
-| layout/ | the Magic scripts that draw dac_core and load with their shared drawing procedures, and the merge of the core's extracted netlist |
+| layout/ | the Magic scripts that draw dac_core, load, delay_line and clock_gen with their shared drawing procedures, and the merge of the core's extracted netlist |
 | models/ | the real-number SystemVerilog model of the macro |
 | benches/ | ngspice decks, the trim and model command benches, the model's testbench, the Tcl figure scripts in benches/post/, the generator of the release bench's mute schedule, and the crossed corners |
-| signoff/ | the macro's configuration with the copy of the locked limits, the configurations of the drawn core and the drawn loads, and the pending list |
+| signoff/ | the macro's configuration with the copy of the locked limits, the configurations of the four drawn blocks, and the pending list |
 | trim/ | the production trim procedure |
 | tests/ | tests of the trim procedure, the figure scripts, the merge, the model and the datasheet tables, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/ | the machine check that the make targets run first |

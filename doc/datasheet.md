@@ -24,7 +24,7 @@ elltapfir is a hard-macro audio output DAC for the headset path of an SoC on SKY
 - 7-bit binary trim of the reference mirror over about ±20% in steps under 0.4%, set in production to within ±0.5% (trim rows in the table below)
 - Every mirror device is one identical long-channel unit (three 0.5/20 um fingers in series), so the mirror ratio and the trim law hold at every corner
 - Single supply of 1.62 V to 1.98 V, 0 C to 85 C, about 0.25 mA (supply current row in the table below)
-- Core of 404.7 um by 631.3 um (0.2555 mm2) and loads of 14.4 um by 22.6 um (`make layout`), DRC- and LVS-clean in the same CI run as the table below
+- Every block drawn (`make layout`), DRC- and LVS-clean in the same CI run as the table below, the core of 404.7 um by 631.3 um (0.2555 mm2) the largest
 - Mute input that holds the line in a static state of zero output, so the clock and the reference may stop (mute rows in the table below)
 - Real-number SystemVerilog model with per-tap currents, the measured trim law and the mute input
 
@@ -56,7 +56,7 @@ The reference and the clock come from the SoC. The reference current charges the
 
 ## Electrical characteristics
 
-Every row below is a row of the specification or of the design's own, from the macro's sign-off configuration at three corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Min and Max are the least and greatest value over the corners, samples and supply or temperature points of the row. Typ is the value at tt, or the mean of its values at tt where there are several samples or both gap polarities, and stays empty for a row that tt gives at two supplies or two temperatures. The Netlist column tells where a figure comes from. "extracted core and loads" means the drawn core from its merged extraction and the drawn loads from theirs, with the clock generator and the delay line from their schematics, "schematic" a block that is not drawn, and the model row compares the model with the whole macro on the extracted core and loads.
+Every row below is a row of the specification or of the design's own, from the macro's sign-off configuration at three corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Min and Max are the least and greatest value over the corners, samples and supply or temperature points of the row. Typ is the value at tt, or the mean of its values at tt where there are several samples or both gap polarities, and stays empty for a row that tt gives at two supplies or two temperatures. The Netlist column tells where a figure comes from. "extracted blocks" means that every block is drawn and simulated from its extraction, the core from its merged extraction and the loads, the delay line and the clock generator from Magic's, and the model row compares the model with the whole macro on those blocks. The wires between the blocks are still estimated capacitors of the top level, because the macro's top level is not drawn yet.
 
 <!-- electrical characteristics, written by doc/datasheet.tcl -->
 Figures from the `signoff run signoff/firdac.toml` of CI's `make test` on a clean clone.
@@ -113,7 +113,7 @@ The in-band SNR is set by the PWM format of the stream, whose pulse centre moves
 
 ## Typical curves
 
-The step response and the settled codes come from the whole macro at tt on the extracted core and loads, drawn by `make plots` with the mute input in place. The trim curve and the noise density come from the core and loads at each corner, and the sine spectrum from the model.
+The step response and the settled codes come from the whole macro at tt on the extracted core and loads with the clock generator and the delay line from their schematics, drawn by `make plots` before those two blocks were drawn. The trim curve and the noise density come from the core and loads at each corner, and the sine spectrum from the model.
 
 ![Step response](plots/step.png)
 
@@ -185,6 +185,6 @@ The model gives the settled levels only. It has no output pole, no noise, no sup
 
 ## Layout
 
-![Layout of the core and the loads](plots/layout.png)
+![Layout of the drawn blocks](plots/layout.png)
 
-The drawn core dac_core is 404.7 um by 631.3 um (0.2555 mm2). Nine rows of 427 unit places hold a dummy row, three tail rows, the trim row, three tail rows and a dummy row, with every tap and the reference placed in common centroid about the array centre. The 20 switch pairs sit below the array in two banks of ten, and the trim switches and inverters at the left. The loads are drawn as four res_high_po_2p85 of l = 16.07 um side by side, a dummy at each end, in the same orientation inside a substrate guard ring, 14.4 um by 22.6 um. Both vdd heads are joined by a metal1 strap at the heads, and outp and outn leave their heads on metal2, with 48 contacts and vias in each unshared path (0.48 Ohm a load, counted by layout/load.tcl), so that the trim window of about 3.4 Ohm keeps its reach. The clock generator and the delay line are not drawn yet, and the macro has no top-level layout or abstract view yet.
+The drawn core dac_core is 404.7 um by 631.3 um (0.2555 mm2). Nine rows of 427 unit places hold a dummy row, three tail rows, the trim row, three tail rows and a dummy row, with every tap and the reference placed in common centroid about the array centre. The 20 switch pairs sit below the array in two banks of ten, and the trim switches and inverters at the left. The loads are drawn as four res_high_po_2p85 of l = 16.07 um side by side, a dummy at each end, in the same orientation inside a substrate guard ring, 14.4 um by 22.6 um. Both vdd heads are joined by a metal1 strap at the heads, and outp and outn leave their heads on metal2, with 48 contacts and vias in each unshared path (0.48 Ohm a load, counted by layout/load.tcl), so that the trim window of about 3.4 Ohm keeps its reach. The delay line is 231.0 um by 34.6 um, two rows of ten stages in the order of the core's two switch banks, with the phase and mute lines along each row and joined at the left end, where the clock generator sits. The clock generator is 74.5 um by 13.4 um, its phase 2 half a mirror image of its phase 1 half, so that both phases see the same wiring. The macro has no top-level layout or abstract view yet.

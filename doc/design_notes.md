@@ -92,6 +92,24 @@ The loads are drawn by layout/load.tcl as four res_high_po_2p85 of l = 16.07 um 
 
 **Noise bench named the schematic's resistors.** The noise bench checked that the loads make noise by reading the shares of xload.xloadp and xload.xloadn, which the drawn netlist names x1 and x3, so the dynamic range row stopped with "the loads make no noise" once the loads' layout key was in. The deck now writes every device's share with `print all`, and the figure script sums the shares of every device under xload. It gave 1.139 uV from the loads and 95.517 dB at tt on the schematic and on the drawn loads alike (`signoff sim signoff/firdac.toml noise --corner tt --schematic`, and the same bench with the loads' layout key and the core's schematic).
 
+## Delay line and clock generator drawn
+
+The delay line is drawn by layout/delay_line.tcl. The stage is one cell of 14 kit devices, placed 20 times as x1 to x20 in two rows of ten, stages 1 to 10 in the lower row and 11 to 20 in the upper row, both left to right in the order of the core's two switch banks. The stage pitch is 21.8 um, so a row of ten is as wide as a bank. The upper row is the lower row turned about a shared vdd rail, and the dummy stage closes the upper row. The phase and mute lines run along each row on metal2 and are joined at the left end, where the clock generator sits, and q10 returns to stage 11 on a track of its own below the lower row. The cell is 231.0 um by 34.6 um. The clock generator is drawn by layout/clock_gen.tcl as one row of nfets and one of pfets around a channel of metal2 tracks, with the phase 2 half a mirror image of the phase 1 half about its drivers, 74.5 um by 13.4 um. Each block has a configuration of its own, signoff/delay_line.toml and signoff/clock_gen.toml, with DRC, LVS and one row at tt, ss_cold and ff_hot. The line's row runs it alone with its phases from 2 kOhm sources with 1 ns edges. The generator's row drives the drawn line as `make extract` writes it with `signoff extract` (build/extracted/delay_line.spice), so its phase lines carry their wiring and every stage's gates. Both blocks take their layout key in signoff/firdac.toml, and delay_line takes delay_stage's place in its cells list. Neither needs an extracted key, because every device is drawn as one finger of its schematic size. The estimated 60 fF on each phase and mute line left the line's schematic.
+
+**Lines beside the devices.** The first draft of the line was 19.7 um tall, with its lines 0.18 um apart over the devices. It extracted about 50 fF between each mute line and the phase line beside it, 24 fF from ph1 to q10, and 0.1 to 0.19 fF from the phase lines onto n1 and n3, whose own capacitance is about 2 to 3 fF. The lines now run clear of the devices, 1 um apart, the mute lines nearest the devices with a vdd or vss shield between them and the phase lines, and q10 returns below the lower row. The extraction gives 70 to 74 fF on each phase line, 60 fF on each mute line and at most 0.017 fF from a phase line onto x10's n1 or n3 (`signoff extract signoff/delay_line.toml delay_line`). The cell grew to 34.6 um.
+
+**Well edge at the row ends.** The first drawn line had 32 errors in Magic's full rules, "N-well overlap of N-tap < 0.18um (diff/tap.10)", where the tie strips ran to the ends of a row. They stop 0.2 um short of the ends now.
+
+**Gap on the drawn generator.** Into the extracted line, the drawn clock generator gave a conduction gap of 3.27 ns at tt, 5.17 to 5.34 ns at ss_cold and 2.32 to 2.35 ns at ff_hot, against 0.5 to 3 ns, while its schematic into the same line gave 1.10 ns at tt (`signoff sim signoff/clock_gen.toml clock_load`, drawn and with `--schematic`). The end delays' long devices (xh1p and xk1n, L = 1.4 um) were sized against gate loads alone, and the drawn wiring adds 12.6 fF on f1d and f2d, which run across the cell to the other phase's NOR, and 5 fF on h1 and h2. L = 0.8, 0.6, 0.5 and 0.4 um on all four devices gave 1.35 to 3.29, 1.07 to 2.73, 0.95 to 2.47 and 0.81 to 2.16 ns over the three corners, on a copy of the drawn generator's extraction with those lengths. L = 0.4 um centres the window, because the crossed corners reach about 13% below ff_hot and 6% above ss_cold (see Crossed corners). The drawn generator's row now gives 0.796 to 2.097 ns (`signoff run signoff/clock_gen.toml`). The schematic alone no longer carries the wiring that these lengths are sized for, and its gap is 0.38 ns at tt (`signoff sim signoff/firdac.toml clock_gen --corner tt --schematic`), so the gap rows hold only on the drawn generator.
+
+**Clock delay on the drawn generator.** The mute latch's margin is the delay of cd behind clk, set by xj0n and xj1p (L = 1.4 um). With 11.4 fF of drawn wiring on cd, cd rose 2.07 ns after clk at ff_hot and 4.34 ns at ss_cold, and ph1 opened 5.9 ns after the rising clock edge at tt. The droop figure then read 46.8 mV at tt on the macro against 50 mV, because its window opened 5 ns after the edge, before the master inverter's edge coupled into the held n3. L = 0.6 um gives cd 0.98 ns behind clk at ff_hot and 2.25 ns at ss_cold, so the latch, which closes 0.16 to 0.27 ns after clk, keeps 0.82 ns of margin at ff_hot against the 0.69 ns of the schematic (probes of a copy of the generator's run at both corners). L = 0.4 um left 0.56 ns. The release rows on the drawn blocks gave no runt and a gap of 0.784 to 0.835 ns at ff_hot (`signoff sim signoff/firdac.toml release --corner ff_hot`).
+
+**Droop window.** The drawn generator still opens ph1 up to 7.1 ns after the rising edge at ss_cold, so the droop window now opens 10 ns after each clock edge instead of 5 ns, and the change over the rest of the half clock is still scaled to the whole half clock. The delay line bench gave 2.0 mV at ss_cold on the drawn blocks (`signoff sim signoff/firdac.toml delay_line --corner ss_cold`), and the line alone with its source phases 1.45 to 1.81 mV over the three corners.
+
+**Leakage point without the reference.** On the drawn blocks the mute bench's operating point with the reference stopped failed dynamic and true gmin stepping and source stepping, and ngspice fell back to a transient op, which left the clock generator's loops part-way and read 4.07 uA at tt against 0.025 uA on the schematic. The deck now sweeps the reference from 25 uA down to zero from the muted point, which converges at every step and gave 0.025 uA at tt (a copy of the deck) and 4.25 uA at ff_hot (`signoff sim signoff/firdac.toml mute --corner ff_hot`).
+
+**Switching-edge charge on the drawn line.** On the schematic the running stream sits 0.2 to 0.36 mV above the muted output from the charge of its switching edges. On the drawn blocks that charge almost cancels, and the mute step and the release peak read -0.005 and 0.005 mV at tt and -0.012 and 0.012 mV at ff_hot, against -0.170 and 0.177 mV on the schematic at tt (`signoff sim signoff/firdac.toml mute`, with and without `--schematic`). signoff took the release peak of 0.0048 mV for a figure short of its prefix, so the mute bench lists it as printed.
+
 ## Power-up
 
 The power-up bench (benches/powerup.sp) starts the reference with a 10 ns edge at 1 us, the supplies up, from the operating point with the reference off, and gives the time until v(outp) - v(outn) at all ones stays within 0.1% of its value at the operating point with the reference on. On the schematic it gave 41.8 us at tt, 42.5 us at ss_cold and 43.0 us at ff_hot (`signoff sim signoff/firdac.toml powerup --corner tt --schematic`, and likewise), against the design's own limit of 60 us. The final CI run of the mute's landing gave 42.7 to 43.9 us on the extracted core and loads.
@@ -118,7 +136,7 @@ The model (models/firdac.sv) takes its tap currents, trim law and loads from DC 
 
 ## Crossed corners
 
-Every block's short benches were run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, with `make -j3 crossings` (benches/crossings.toml, no mismatch samples). That run is outside CI. The corners were ss_cold_high (ss, 1.98 V, 0 C), ss_hot (ss, 1.62 V, 85 C), ff_hot_low (ff, 1.62 V, 85 C), ff_cold_high (ff, 1.98 V, 0 C), ss_cold_rclow (ss, 1.62 V, 0 C, resistors and capacitors low), ff_hot_rchigh (ff, 1.98 V, 85 C, resistors and capacitors high), sf_cold (sf, 1.62 V, 0 C) and fs_cold (fs, 1.62 V, 0 C), with typical passives where none are named. The 64 runs took 7.9 min on three cores and 23 CPU-min. The figures below come from that run on the schematic, before the trim gate switches were widened.
+Every block's short benches were run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, with `make -j3 crossings` (benches/crossings.toml, no mismatch samples), at that time one `signoff sim` call for each bench and corner. That run is outside CI. The corners were ss_cold_high (ss, 1.98 V, 0 C), ss_hot (ss, 1.62 V, 85 C), ff_hot_low (ff, 1.62 V, 85 C), ff_cold_high (ff, 1.98 V, 0 C), ss_cold_rclow (ss, 1.62 V, 0 C, resistors and capacitors low), ff_hot_rchigh (ff, 1.98 V, 85 C, resistors and capacitors high), sf_cold (sf, 1.62 V, 0 C) and fs_cold (fs, 1.62 V, 0 C), with typical passives where none are named. The 64 runs took 7.9 min on three cores and 23 CPU-min. The figures below come from that run on the schematic, before the trim gate switches were widened.
 
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_cold_rclow | ff_hot_rchigh | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|
@@ -138,6 +156,28 @@ Every block's short benches were run once at the crossings of process, supply, t
 | untrimmed full scale at 1.8 V, 25 C (%) | | -0.60 | -0.60 | 0.24 | 0.24 | -15.15 | 14.04 | -0.15 | -0.23 |
 
 The reach rows hold about the typical part only, and the mismatch rows need samples, so neither is judged at a crossing. clock_gen and the delay line contain no kit resistor or capacitor, so ss_cold_rclow and ff_hot_rchigh repeat their ss_cold and ff_hot figures. The switch Vds at ff_hot_rchigh keeps only 12 mV of margin, because the high resistors drop the most there while the fast switches need the least Vgs.
+
+The crossed corners were run once more with every block drawn, the core from its merged extraction and the loads, the delay line and the clock generator from Magic's, after the clock generator's delays were resized (see Delay line and clock generator drawn) and with the widened trim gate switches. `make -j2 crossings` now gives the short benches one `signoff sim` call for every corner and the trim a second, because each call that holds the drawn core repeats its netlist matches. It took 20.8 min on 8 cores and 67 CPU-min, with no row missed but the reach rows.
+
+| Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_cold_rclow | ff_hot_rchigh | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| step shape error (%FS) | at most 0.5 | 0.0009 | 0.0010 | 0.0010 | 0.0009 | 0.0015 | 0.0012 | 0.0010 | 0.0010 |
+| clock gap, least (ns) | 0.5 to 3 | 1.146 | 1.910 | 1.261 | 0.762 | 2.009 | 0.796 | 1.725 | 1.561 |
+| clock gap, greatest (ns) | 0.5 to 3 | 1.207 | 2.011 | 1.326 | 0.816 | 2.097 | 0.852 | 1.810 | 1.627 |
+| delay line bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| dynamic droop (mV) | at most 50 | 2.39 | 2.05 | 2.18 | 2.42 | 2.00 | 1.86 | 1.87 | 1.86 |
+| MSB trim gate switch (Ohm) | at most 1000 | 157.9 | 74.6 | 58.2 | 81.0 | 282.4 | 47.6 | 792.3 | 84.2 |
+| lowest tail drain (V) | at least 0.6 | 1.090 | 0.814 | 0.882 | 1.156 | 0.774 | 1.197 | 0.858 | 0.756 |
+| lowest switch Vds (V) | at least 0.3 | 0.497 | 0.396 | 0.324 | 0.427 | 0.511 | 0.312 | 0.367 | 0.470 |
+| switch edge (V) | | 0.053 | 0.064 | 0.065 | 0.059 | 0.056 | 0.066 | 0.058 | 0.060 |
+| trim range (%) | at least 20 | 20.170 | 20.175 | 20.168 | 20.157 | 20.177 | 20.159 | 20.171 | 20.176 |
+| trim step (%) | at most 0.4 | 0.39787 | 0.39791 | 0.39788 | 0.39765 | 0.39802 | 0.39770 | 0.39792 | 0.39800 |
+| dynamic range (dB) | at least 90 | 95.84 | 95.32 | 94.98 | 95.50 | 97.18 | 93.88 | 95.65 | 95.68 |
+| tap 1 current (uA) | | 1.1924 | 1.1911 | 1.1917 | 1.1936 | 1.1908 | 1.1935 | 1.1915 | 1.1905 |
+| trimmed full scale at 1.8 V, 25 C (%) | -0.5 to 0.5 | 0.031 | 0.031 | -0.078 | -0.078 | 0.088 | 0.082 | -0.150 | 0.091 |
+| untrimmed full scale at 1.8 V, 25 C (%) | | -0.60 | -0.60 | 0.24 | 0.24 | -15.15 | 14.04 | -0.15 | -0.23 |
+
+Beside the schematic's figures above, the drawn blocks move only the clock generator's and the line's rows. The gap lies 0.762 to 2.011 ns against 0.712 to 1.944 ns, because the drawn generator's delays were sized for its wiring. The droop reads 1.9 to 2.4 mV against 0.7 to 5.5 mV, because its window now opens 10 ns after the clock edge. The step error rose from 0.0002 to 0.0005 %FS to 0.0009 to 0.0015 %FS. The core's and the loads' rows hardly move between the schematic and the drawn blocks. The dynamic range rose by 0.1 to 0.2 dB, the headroom, trim and tap figures are the same to their last digit, and the trim gate switch gives the widened switches' figures here.
 
 **Trim gate switch at sf_cold.** The MSB unit's gate switch measured 1174 Ohm against its 1000 Ohm limit. The mirror nfets are fast and the pass pfet is slow at this corner, so the gate line sits at 0.816 V (0.889 V at ss_cold) and the pfet has only about 0.82 V of gate drive. Measured alone, the pfet half gave 2416 Ohm and the nfet half 2281 Ohm. Every pass pfet was widened from 16 to 32 fingers of 8 um, which gave 792 Ohm at sf_cold and 282 Ohm at ss_cold_rclow in the same decks, and `signoff sim signoff/firdac.toml trim_switch --corner ss_cold` gave 282 Ohm on the schematic. The core's configuration (signoff/dac_core.toml) now holds trim_gate_switch at sf_cold besides its three locked corners.
 
