@@ -9,13 +9,8 @@ set track_gap 0.5
 set row_n 1.75
 set rail_height 0.9
 
-# Work in the output folder, as the core's script does
-set layout [file dirname [file normalize [info script]]]
-file mkdir [file dirname $output]
-cd [file dirname $output]
-file delete [file tail $output]
-
-source [file join $layout draw.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+work_in $output
 
 # Devices of the shared logic, left to right
 # Each line holds a device's group, row, left column, gate, right column, w and l.

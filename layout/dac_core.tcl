@@ -19,12 +19,8 @@ set bus_pitch 0.46
 set bus_width 0.28
 set finger_pitch 0.79
 
-# Work in the output folder, where Magic keeps the unit cells that it saves
-set layout [file dirname [file normalize [info script]]]
-file mkdir [file dirname $output]
-cd [file dirname $output]
-
-source [file join $layout draw.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+work_in $output
 set cell_top dac_core
 
 # Draw the unit and the dummy

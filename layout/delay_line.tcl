@@ -69,13 +69,8 @@ set vdd_low [expr {[dict get $p_lines ph1b] + $track + 0.26}]
 set vdd_rail [list $vdd_low [expr {$vdd_low + 0.7}]]
 set height [lindex $vdd_rail 1]
 
-# Work in the output folder, as the core's script does
-set layout [file dirname [file normalize [info script]]]
-file mkdir [file dirname $output]
-cd [file dirname $output]
-file delete [file tail $output]
-
-source [file join $layout draw.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+work_in $output
 
 # Draw in a frame
 # The upper row is the lower row turned upside down about the shared vdd rail, and

@@ -5,6 +5,15 @@ undo disable
 snap internal
 units microns
 
+# Work in the output folder
+# Magic keeps the cells that it saves in its working folder, and it ends a failed script with
+# exit status 0, so the old layout is removed first and a failed draw leaves none behind.
+proc work_in {output} {
+    file mkdir [file dirname $output]
+    cd [file dirname $output]
+    file delete [file tail $output]
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
     paint $layer

@@ -14,15 +14,9 @@ set cut 1.345
 set ring {6.90 7.07}
 set edge 11.3
 
-# Work in the output folder, as the core's script does
-# Magic ends a failed script with exit status 0, so the old layout and paths are
-# removed first and a failed draw leaves none behind.
-set layout [file dirname [file normalize [info script]]]
-file mkdir [file dirname $output]
-cd [file dirname $output]
-file delete [file tail $output] $paths
-
-source [file join $layout draw.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+work_in $output
+file delete $paths
 
 # Count the cuts of one mask layer under a box
 proc cuts {layer x1 y1 x2 y2} {
