@@ -1,6 +1,9 @@
 * FIR-DAC mute release and entry
 .include analog/firdac.spice
-.option klu
+
+* Keep the default solver. With KLU the operating point of the drawn blocks with the reference
+* stopped failed every homotopy and fell back to a transient op, which left the clock
+* generator's loops part-way.
 
 * timing
 .param period = 81.380208n
@@ -83,25 +86,19 @@ let idd = {$muted}.idd
 let bias = {$muted}.bias
 
 * muted operating point with the reference stopped
-* The reference is swept down from the muted point rather than solved afresh at zero. A fresh
-* operating point of the drawn blocks without it failed every homotopy and fell back to a
-* transient op, which left the clock generator's loops part-way and read 4.1 uA at tt.
-dc iref 25u 0 -2.5u
+alter iref dc = 0
+op
 strcmp failed $curplot const
 if $failed eq 0
-  echo error: the sweep of the reference to zero failed
+  echo error: operating point without the reference failed
   quit 1
 end
-if length(v(iref)) ne 11
-  echo error: the sweep of the reference stopped short of zero
-  quit 1
-end
-let supply = -i(vdd) - i(vref)
-let leak = supply[10]
+let leak = -i(vdd) - i(vref)
 echo leakage current of $&leak A
 set stopped = $curplot
 setplot const
 let leak = {$stopped}.leak
+alter iref dc = 25u
 
 * release, play and mute again from the muted operating point
 run

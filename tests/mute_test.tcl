@@ -114,11 +114,17 @@ expect_error figures_no_current {mute::figures $wave [dict replace $params idd 0
 set wave [output -0.3e-3 0.1e-3 -0.25e-3 1e-3]
 write_columns [file join $scratch run mute_wave.txt] [dict get $wave time] [dict get $wave values]
 file copy -force [file join $cases timing.txt] [file join $scratch run mute_timing.txt]
+file copy -force [file join $cases run_log.txt] [file join $scratch run run.log]
 expect_output mute_script "*step_mv = -0.3500\n*idd_ua = 227.5000\n*leak_ua = 1.2000*" [file join $root benches post mute.tcl] [file join $scratch run]
 file copy -force [file join $cases timing_garbled.txt] [file join $scratch run mute_timing.txt]
 expect_refusal mute_garbled_timing "garbled line" [file join $root benches post mute.tcl] [file join $scratch run]
 file copy -force [file join $cases timing_no_leak.txt] [file join $scratch run mute_timing.txt]
 expect_refusal mute_no_leak "gives no leak" [file join $root benches post mute.tcl] [file join $scratch run]
+file copy -force [file join $cases timing.txt] [file join $scratch run mute_timing.txt]
+file copy -force [file join $cases run_log_transient_op.txt] [file join $scratch run run.log]
+expect_refusal mute_transient_op "fell back to a transient op" [file join $root benches post mute.tcl] [file join $scratch run]
+expect_refusal mute_no_log "cannot read the simulator log" [file join $root benches post mute.tcl] [file join $scratch empty]
+file copy -force [file join $cases run_log.txt] [file join $scratch empty run.log]
 expect_refusal mute_no_wave "cannot read the waveform file" [file join $root benches post mute.tcl] [file join $scratch empty]
 
 finish mute

@@ -95,6 +95,7 @@ proc mute::figures {wave params} {
 
 # Print the figures for a run folder
 proc mute::main {folder} {
+    wave::operating_points [file join $folder run.log]
     set wave [wave::read [file join $folder mute_wave.txt]]
     set params [wave::params [file join $folder mute_timing.txt] {period release entry stop end idd leak}]
     dict for {name value} [figures $wave $params] {

@@ -202,6 +202,20 @@ proc wave::tone {wave column start stop frequency} {
     return [expr {2.0 * hypot($real, $imaginary) / ($stop - $start)}]
 }
 
+# Stop when an operating point of the run fell back to a transient op
+# ngspice takes the state at the end of a ramp of the supplies for the operating point then,
+# which can leave a latch or a loop part-way, and says so only in its log.
+proc wave::operating_points {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read the simulator log '$path'"
+    }
+    set text [::read $channel]
+    close $channel
+    if {[string first "Transient op started" $text] >= 0} {
+        error "an operating point in $path fell back to a transient op"
+    }
+}
+
 # Stop unless the run's environment names every variable listed
 proc wave::environment {names} {
     foreach name $names {

@@ -106,7 +106,7 @@ The delay line is drawn by layout/delay_line.tcl. The stage is one cell of 14 ki
 
 **Droop window.** The drawn generator still opens ph1 up to 7.1 ns after the rising edge at ss_cold, so the droop window now opens 10 ns after each clock edge instead of 5 ns, and the change over the rest of the half clock is still scaled to the whole half clock. The delay line bench gave 2.0 mV at ss_cold on the drawn blocks (`signoff sim signoff/firdac.toml delay_line --corner ss_cold`), and the line alone with its source phases 1.45 to 1.81 mV over the three corners.
 
-**Leakage point without the reference.** On the drawn blocks the mute bench's operating point with the reference stopped failed dynamic and true gmin stepping and source stepping, and ngspice fell back to a transient op, which left the clock generator's loops part-way and read 4.07 uA at tt against 0.025 uA on the schematic. The deck now sweeps the reference from 25 uA down to zero from the muted point, which converges at every step and gave 0.025 uA at tt (a copy of the deck) and 4.25 uA at ff_hot (`signoff sim signoff/firdac.toml mute --corner ff_hot`).
+**Leakage point without the reference.** On the drawn blocks the mute bench's operating point with the reference stopped failed dynamic and true gmin stepping and source stepping, and ngspice fell back to a transient op, which left the clock generator's loops part-way and read 4.07 uA at tt against 0.025 uA on the schematic. A sweep of the reference down to zero from the muted point converged on one run and failed on the next (-0.33 uA, the first clean-clone CI run of the drawn leaves). Both had KLU. Copies of that run's deck gave 0.025 uA at tt with the default solver, for the fresh operating point and for the sweep alike, and failed with KLU again. The mute deck therefore keeps the default solver, and its figure script now stops when the run's log shows that any operating point fell back to a transient op.
 
 **Switching-edge charge on the drawn line.** On the schematic the running stream sits 0.2 to 0.36 mV above the muted output from the charge of its switching edges. On the drawn blocks that charge almost cancels, and the mute step and the release peak read -0.005 and 0.005 mV at tt and -0.012 and 0.012 mV at ff_hot, against -0.170 and 0.177 mV on the schematic at tt (`signoff sim signoff/firdac.toml mute`, with and without `--schematic`). signoff took the release peak of 0.0048 mV for a figure short of its prefix, so the mute bench lists it as printed.
 
