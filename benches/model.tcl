@@ -1,47 +1,22 @@
 # Model bench
 
-source [file join [file dirname [info script]] post wave.tcl]
+source [file join [file dirname [info script]] macro_runs.tcl]
 
 namespace eval model_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable coefficients {3 6 10 15 21 28 36 42 46 48 48 46 42 36 28 21 15 10 6 3}
-    variable period 81.380208e-9
-    variable frame 8
-    variable clocks_per_code 32
     variable full_scale 0.8
     variable read_code 64
     variable nominal_base 251.0
     variable law_codes {0 1 2 4 8 16 32 64}
-
-    # The first bit is launched 1 ns after the first rising clock edge at 10 ns.
-    variable start 11e-9
-
-    # The nine codes run as three transients side by side, each flushing its own line.
-    variable chunks {{0 1 2} {3 4 5} {6 7 8}}
-}
-
-# Give the PWM bits of a list of codes, each held for four whole frames
-proc model_bench::bits {codes} {
-    variable frame
-    variable clocks_per_code
-    set bits {}
-    foreach code $codes {
-        if {![string is integer -strict $code] || $code < 0 || $code > $frame} {
-            error "duty code '$code' is outside 0 to $frame"
-        }
-        for {set clock 0} {$clock < $clocks_per_code} {incr clock} {
-            lappend bits [expr {$clock % $frame < $code ? 1 : 0}]
-        }
-    }
-    return $bits
 }
 
 # Average the model's samples over the last frame of every code
 # Sample n holds the line after the falling edge of clock n - 1, so the last frame of code
 # position p is samples 32 (p + 1) - 7 to 32 (p + 1).
 proc model_bench::sample_levels {samples count} {
-    variable frame
-    variable clocks_per_code
+    set frame $macro_runs::frame
+    set clocks_per_code $macro_runs::clocks_per_code
     set needed [expr {$count * $clocks_per_code + 1}]
     if {[llength $samples] < $needed} {
         error "the model gave [llength $samples] samples, $count codes need $needed"
@@ -54,19 +29,6 @@ proc model_bench::sample_levels {samples count} {
             set sum [expr {$sum + $sample}]
         }
         lappend levels [expr {$sum / $frame}]
-    }
-    return $levels
-}
-
-# Average a transistor waveform over the last frame of every code
-proc model_bench::wave_levels {wave start count} {
-    variable period
-    variable frame
-    variable clocks_per_code
-    set levels {}
-    for {set position 0} {$position < $count} {incr position} {
-        set stop [expr {$start + ($position + 1) * $clocks_per_code * $period}]
-        lappend levels [wave::mean $wave 0 [expr {$stop - $frame * $period}] $stop]
     }
     return $levels
 }
@@ -311,84 +273,6 @@ proc model_bench::collect_readings {folder} {
     return $text
 }
 
-# Write a whole-macro deck that plays a list of codes
-proc model_bench::write_macro_deck {path codes wave} {
-    global env
-    variable root
-    variable period
-    variable start
-    set bits [bits $codes]
-    set lines [list "FIR-DAC, duty codes [join $codes {, }] for the model bench" ""]
-    lappend lines ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"
-    lappend lines ".include [file join $root analog firdac.spice]" ""
-
-    lappend lines "* timing" ".param period = [expr {$period * 1e9}]n" ".param edge = 0.5n" \
-        ".param first_rise = 10n" ""
-
-    # Launch every bit just after its rising clock edge
-    lappend lines "* bits, launched after each rising edge"
-    set points [list 0 0]
-    set level 0
-    set clock 0
-    foreach bit $bits {
-        if {$bit != $level} {
-            set time [expr {$start + $clock * $period}]
-            lappend points [format %.6e $time] [expr {$level ? "vdd" : 0}]
-            lappend points [format %.6e [expr {$time + 0.5e-9}]] [expr {$bit ? "vdd" : 0}]
-            set level $bit
-        }
-        incr clock
-    }
-    set pairs {}
-    foreach {time value} $points {
-        lappend pairs "$time {$value}"
-    }
-    lappend lines "vdin din_drive 0 pwl([join $pairs { }])" "rdin din_drive din 200" ""
-
-    lappend lines ".include [file join $root benches include macro.sp]"
-    set stop [expr {$start + [llength $bits] * $period + 2e-9}]
-    lappend lines [format ".tran 0.5n %.6e 0 10n" $stop] ""
-    lappend lines ".control" "linearize v(outp) v(outn)" "let diff = v(outp) - v(outn)" \
-        "wrdata $wave diff" ".endc" ".end"
-
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
-# Start ngspice decks side by side
-proc model_bench::start {decks} {
-    set channels {}
-    foreach deck $decks {
-        set log [file rootname $deck].log
-        lappend channels [open |[list sh -c "exec ngspice -b $deck > $log 2>&1" </dev/null] r]
-    }
-    return $channels
-}
-
-# End started decks early, after a failure elsewhere
-proc model_bench::stop {channels} {
-    foreach channel $channels {
-        foreach id [pid $channel] {
-            catch {exec kill $id}
-        }
-        catch {close $channel}
-    }
-}
-
-# Wait for started decks and stop on any that failed
-proc model_bench::finish {channels decks} {
-    set failed {}
-    foreach channel $channels deck $decks {
-        if {[catch {close $channel}]} {
-            lappend failed $deck
-        }
-    }
-    if {[llength $failed] > 0} {
-        error "the simulation of [join $failed {, }] failed, see the logs beside them"
-    }
-}
-
 # Run the model in Icarus on a list of bits and return its samples
 proc model_bench::run_model {folder name bits code parameters} {
     variable root
@@ -417,15 +301,14 @@ proc model_bench::run_model {folder name bits code parameters} {
 # Run the model on a list of codes at code 64 and return its levels
 proc model_bench::model_levels {folder name codes parameters} {
     variable read_code
-    set samples [run_model $folder $name [bits $codes] $read_code $parameters]
+    set samples [run_model $folder $name [macro_runs::bits $codes] $read_code $parameters]
     return [sample_levels $samples [llength $codes]]
 }
 
 # Measure the blocks, run the model and the transistors, and compare the settled codes
 proc model_bench::main {folder} {
     global env
-    variable chunks
-    variable start
+    set chunks $macro_runs::chunks
 
     # Check the environment
     wave::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER}
@@ -434,38 +317,32 @@ proc model_bench::main {folder} {
 
     # Start the transistor runs, which take longest
     puts "starting the nine codes on transistors in [llength $chunks] runs"
-    set decks {}
-    foreach codes $chunks {
-        set name codes_[join $codes ""]
-        write_macro_deck $name.sp $codes ${name}_wave.txt
-        lappend decks $name.sp
-    }
-    set channels [start $decks]
+    set decks [macro_runs::write_chunks]
+    set channels [macro_runs::start $decks]
 
     # Measure the tap currents, the trim law and the loads
     puts "reading tap currents, trim law and loads at $env(SIGNOFF_CORNER)"
     if {[catch {
         write_block_deck blocks.sp $supply
-        finish [start blocks.sp] blocks.sp
+        macro_runs::finish [macro_runs::start blocks.sp] blocks.sp
         set readings [readings [collect_readings .] blocks.log]
         set parameters [parameters $readings $supply]
     } message]} {
-        stop $channels
+        macro_runs::stop $channels
         error $message
     }
     write_parameters model.params $parameters "FIR-DAC model parameters, $env(SIGNOFF_CORNER), from blocks.sp"
 
     puts "waiting for the transistor runs"
-    finish $channels $decks
+    macro_runs::finish $channels $decks
 
     # Compare the settled codes
     set transistor {}
     set model {}
     foreach codes $chunks {
-        set name codes_[join $codes ""]
-        set wave [wave::read ${name}_wave.txt]
-        lappend transistor {*}[wave_levels $wave $start [llength $codes]]
-        lappend model {*}[model_levels . $name $codes model.params]
+        set wave [macro_runs::chunk_wave . $codes]
+        lappend transistor {*}[macro_runs::wave_levels $wave [llength $codes]]
+        lappend model {*}[model_levels . codes_[join $codes ""] $codes model.params]
     }
     foreach code [concat {*}$chunks] a $transistor b $model {
         puts [format "code %d/8: transistors %.3f mV, model %.3f mV" $code [expr {1e3 * $a}] [expr {1e3 * $b}]]

@@ -96,12 +96,12 @@ The layout, extraction and model parts of the plan were reviewed once more again
      - Once dac_core simulates its extraction, a planted fault that patches ``analog/dac_core.spice`` changes nothing that is simulated and breaks the match with the extraction, so it is no catch.
      - serious
      - The crossed-taps fault is planted in the top level, which stays schematic.
-     - the fault entry of ``signoff/firdac.toml`` (step_typical)
+     - the fault ``swapped_taps`` of ``signoff/load.toml`` (step_typical)
    * - L4
      - The model reads its tap currents, trim law and load from block runs of the same netlist, so a fault inside dac_core or load moves the model with the transistors.
      - serious
      - The model fault is planted where the block runs do not look, at the pins of the core in the top level.
-     - the fault ``inverted_tap1`` (tap 1 and its complement crossed at the core's pins in the top level), which the model bench catches through ``model_agreement``
+     - the fault ``inverted_tap1`` of ``signoff/load.toml`` (tap 1 and its complement crossed at the core's pins in the top level), which the model bench catches through ``model_agreement``
    * - L5
      - Benches probe xdut.drain1 to drain20 and drive xdut.gate6, and Magic names unlabelled nets like a_129_n42#, so the headroom and gate-switch rows could not run on the extraction.
      - moderate

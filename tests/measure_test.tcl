@@ -1,9 +1,10 @@
 # Bench figure tests
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {step codes residue} {
+foreach script {step residue} {
     source [file join $root benches post $script.tcl]
 }
+source [file join $root benches codes.tcl]
 set cases [file join $root tests cases measure]
 set scratch [file join $root build tests measure]
 file delete -force $scratch
@@ -55,40 +56,53 @@ expect step_half_clock_early {step::shape_error [step_wave $early $coefficients 
 expect_error step_inverted {step::shape_error [step_wave $flips $coefficients -1] $params} "wrong way"
 expect_error step_too_few_samples {step::shape_error [step_wave $flips $coefficients 1] [dict replace $params samples 12]} "at least 21"
 
-# Make nine code levels with a carrier ripple that averages out over a frame
-proc codes_wave {deviations currents} {
-    global period
-    set clocks 32
-    set times {}
-    set voltage {}
-    set current {}
+# Write the chunks' waves of nine code levels, each with a carrier ripple that averages out over
+# a frame, and a supply current that steps with the code
+proc codes_waves {folder deviations currents} {
+    set period $macro_runs::period
+    set clocks $macro_runs::clocks_per_code
     set omega [expr {2 * acos(-1) / (8 * $period)}]
-    for {set i 0} {$i * 0.5e-9 < (9 * $clocks + 2) * $period} {incr i} {
-        set t [expr {$i * 0.5e-9}]
-        set code [expr {min(8, int(($t - $period) / ($clocks * $period)))}]
-        set code [expr {max(0, $code)}]
-        set level [expr {-0.4 + 0.1 * $code + [lindex $deviations $code]}]
-        lappend times $t
-        lappend voltage [expr {$level + 0.02 * sin($omega * $t + 0.3)}]
-        lappend current [expr {[lindex $currents $code] + 20e-6 * cos($omega * $t)}]
+    file delete -force $folder
+    file mkdir $folder
+    foreach codes $macro_runs::chunks {
+        set times {}
+        set voltage {}
+        set current {}
+        for {set i 0} {$i * 1e-9 < $macro_runs::start + ([llength $codes] * $clocks + 1) * $period} {incr i} {
+            set t [expr {$i * 1e-9}]
+            set position [expr {max(0, min([llength $codes] - 1, int(($t - $macro_runs::start) / ($clocks * $period))))}]
+            set code [lindex $codes $position]
+            lappend times $t
+            lappend voltage [expr {-0.4 + 0.1 * $code + [lindex $deviations $code] + 0.02 * sin($omega * $t + 0.3)}]
+            lappend current [expr {[lindex $currents $code] + 20e-6 * cos($omega * $t)}]
+        }
+        write_columns [file join $folder codes_[join $codes ""]_wave.txt] $times [list $voltage $current]
     }
-    return [dict create path synthetic time $times values [list $voltage $current]]
+    return $folder
 }
 
 puts "settled codes"
-set params [dict create period $period start $period clocks_per_code 32 iref 25e-6]
+set folder [file join $scratch codes]
 set flat [lrepeat 9 0.0]
 set currents [lrepeat 9 150e-6]
-expect codes_straight {codes::line_error [codes::levels [codes_wave $flat $currents] $params]} 0.0 0.005
+proc line_error {folder} {
+    return [codes::line_error [dict get [codes::figures $folder] levels]]
+}
+expect codes_straight {line_error [codes_waves $folder $flat $currents]} 0.0 0.005
+expect codes_level_of_3 {lindex [dict get [codes::figures $folder] levels] 3} -0.1 1e-5
 set bowed {0 0 0.0016 0 0 0 -0.0032 0 0}
-expect codes_worst_last {codes::line_error [codes::levels [codes_wave $bowed $currents] $params]} 0.4 0.005
+expect codes_worst_last {line_error [codes_waves $folder $bowed $currents]} 0.4 0.005
 set bowed {0 0 -0.0032 0 0 0 0.0016 0 0}
-expect codes_worst_first {codes::line_error [codes::levels [codes_wave $bowed $currents] $params]} 0.4 0.005
+expect codes_worst_first {line_error [codes_waves $folder $bowed $currents]} 0.4 0.005
 set single {0 0 0 0 0.0016 0 0 0 0}
-expect codes_single {codes::line_error [codes::levels [codes_wave $single $currents] $params]} 0.2 0.005
-expect_error codes_inverted {codes::line_error [lreverse [codes::levels [codes_wave $flat $currents] $params]]} "does not lie above"
+expect codes_single {line_error [codes_waves $folder $single $currents]} 0.2 0.005
+expect_error codes_inverted {codes::line_error [lreverse [dict get [codes::figures [codes_waves $folder $flat $currents]] levels]]} "does not lie above"
+set currents {300e-6 300e-6 300e-6 150e-6 300e-6 150e-6 300e-6 300e-6 300e-6}
+expect codes_supply_at_half {dict get [codes::figures [codes_waves $folder $flat $currents]] idd_ua} 325.0 0.05
 set currents {300e-6 300e-6 300e-6 300e-6 150e-6 300e-6 300e-6 300e-6 300e-6}
-expect codes_supply_at_half {codes::supply [codes_wave $flat $currents] $params} 175.0 0.05
+expect codes_supply_at_half_only {dict get [codes::figures [codes_waves $folder $flat $currents]] idd_ua} 175.0 0.05
+file delete [file join $folder codes_345_wave.txt]
+expect_error codes_chunk_missing {codes::figures $folder} "cannot read"
 
 # Make a carrier with its harmonics over a DC level
 proc residue_wave {amplitude} {
@@ -108,6 +122,7 @@ puts "carrier residue"
 set params [dict create period $period start [expr {24 * $period + 3e-9}] frames 2]
 expect residue_minus_40 {residue::carrier_dbfs [residue_wave 0.004] $params} -40.0 0.02
 expect residue_double {residue::carrier_dbfs [residue_wave 0.008] $params} -33.979 0.02
+expect residue_one_frame {residue::carrier_dbfs [residue_wave 0.004] [dict replace $params frames 1]} -40.0 0.02
 expect_error residue_window_past_end {residue::carrier_dbfs [residue_wave 0.004] [dict replace $params start [expr {40 * $period}]]} "lies outside"
 
 # Reject bad files

@@ -44,11 +44,11 @@ foreach tool {iverilog vvp verilator} {
 
 # Check the PWM bits
 puts "bits"
-report [expr {[model_bench::bits {3}] eq [concat {*}[lrepeat 4 {1 1 1 0 0 0 0 0}]]}] bits_code_3 "four frames of 11100000"
-report [expr {[llength [model_bench::bits {0 8 4}]] == 96}] bits_three_codes "32 clocks a code"
-expect_error bits_code_9 {model_bench::bits {9}} "outside 0 to 8"
-expect_error bits_code_negative {model_bench::bits {-1}} "outside 0 to 8"
-expect_error bits_code_word {model_bench::bits {half}} "outside 0 to 8"
+report [expr {[macro_runs::bits {3}] eq [concat {*}[lrepeat 4 {1 1 1 0 0 0 0 0}]]}] bits_code_3 "four frames of 11100000"
+report [expr {[llength [macro_runs::bits {0 8 4}]] == 96}] bits_three_codes "32 clocks a code"
+expect_error bits_code_9 {macro_runs::bits {9}} "outside 0 to 8"
+expect_error bits_code_negative {macro_runs::bits {-1}} "outside 0 to 8"
+expect_error bits_code_word {macro_runs::bits {half}} "outside 0 to 8"
 
 # Equal tap currents give exactly k/8 of full scale at code k
 puts "equal taps"
@@ -104,7 +104,7 @@ expect_error sample_level_short {model_bench::sample_levels [lrange $samples 0 6
 
 set times {}
 set values {}
-set period $model_bench::period
+set period $macro_runs::period
 for {set point 0} {$point <= 64 * 20} {incr point} {
     set time [expr {11e-9 + $point * $period / 20}]
     set clock [expr {$point / 20.0}]
@@ -113,10 +113,11 @@ for {set point 0} {$point <= 64 * 20} {incr point} {
 }
 lappend times [expr {[lindex $times end] + 1e-9}]
 lappend values -0.5
-set wave [dict create path synthetic time $times values [list $values]]
-set levels [model_bench::wave_levels $wave 11e-9 2]
+set wave [dict create path synthetic time $times values [list $values [lmap value $values {expr {-$value}}]]]
+set levels [macro_runs::wave_levels $wave 2]
 expect wave_level_first {lindex $levels 0} 0.25 1e-9
 expect wave_level_second {lindex $levels 1} -0.5 1e-9
+expect wave_level_second_column {lindex [macro_runs::wave_levels $wave 2 1] 1} 0.5 1e-9
 
 # Largest difference in percent of 800 mV, wherever it lies
 puts "comparison"

@@ -2,7 +2,7 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root benches post step.tcl]
-source [file join $root benches post codes.tcl]
+source [file join $root benches codes.tcl]
 
 lassign $argv step_folder codes_folder output
 if {$output eq ""} {
@@ -43,9 +43,7 @@ write_data [file join $output step_ideal.dat] $ideal
 
 # Settled codes against their endpoint line
 puts "plots: settled codes"
-set wave [wave::read [file join $codes_folder codes_wave.txt] 2]
-set params [wave::params [file join $codes_folder codes_timing.txt] {period start clocks_per_code iref}]
-set levels [codes::levels $wave $params]
+set levels [dict get [codes::figures $codes_folder] levels]
 set first [lindex $levels 0]
 set last [lindex $levels 8]
 set rows {}

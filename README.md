@@ -62,17 +62,27 @@ The drawn core has a configuration of its own, signoff/dac_core.toml, which runs
 | Current into outn, all ones, code 64, outputs held at 1.4 V (25 uA x 2550 / 315 = 202 uA) | at least 190, at most 215 | 202.29 | uA | ss_cold | 202.29 | 202.7 | met |
 | On-resistance of the MSB trim unit's gate switch, sf_cold included | at most 1000 | 792.29 | Ohm | sf_cold | 47.607 | 792.29 | met |
 
-The core's configuration also holds two planted faults. A unit wired to the wrong drain bus in the layout script must fail LVS. Tap 1 and its complement crossed at the core's pins in the top level must make the model bench miss model_agreement, because the model reads its currents from the core and loads alone, where that slip is not. The second fault sits in this configuration, although it patches the top level, because this run ends several minutes before the macro's, and its two model runs at three corners then take cores that stand idle during the macro's netlist matches. The macro's configuration holds the crossed-taps fault (taps 2 and 3), which the step response catches.
+The core's configuration also holds a planted fault: a unit wired to the wrong drain bus in the layout script must fail LVS.
 
-The drawn loads have a configuration of their own too, signoff/load.toml, with DRC, LVS and extraction of load and one row of the design's own at tt, ss_cold and ff_hot. The trim window is only about 3.4 Ohm of 1972 Ohm and CI extracts capacitance only, so the row holds the larger load at 100 uA, with the resistance of its unshared contact and via paths computed from the counts that layout/load.tcl writes, against one kit resistor of the design's length at the same corner. In the same CI run it passed DRC, LVS and its planted fault, and gave this figure.
+The drawn loads have a configuration of their own too, signoff/load.toml, with DRC, LVS and extraction of load and one row of the design's own at tt, ss_cold and ff_hot. The trim window is only about 3.4 Ohm of 1972 Ohm and CI extracts capacitance only, so the row holds the larger load at 100 uA, with the resistance of its unshared contact and via paths computed from the counts that layout/load.tcl writes, against one kit resistor of the design's length at the same corner. In the same CI run it passed DRC, LVS and the two planted faults of the top level, and gave this figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Larger load at 100 uA with its unshared head paths, above 16.07 um of res_high_po_2p85 at the same corner | at least 0, at most 0.6 | 0.4813 | Ohm | tt | 0.4813 | 0.4813 | met |
 
-Its planted fault holds the mute pulls of stages 1 to 10 high, the pattern that balances the units without a 50% stream behind it. The muted output is still zero, so only the in-band peak after release (mute_release) catches it. It sits in this configuration because this run ends in seconds, so its mute runs take cores that stand idle during the other runs' netlist matches.
+The two planted faults of the top level lie in analog/firdac.spice, outside every drawn block, so their benches run on the schematics at tt. Taps 2 and 3 crossed at the core's pins must make the step response miss step_typical. Tap 1 and its complement crossed there must make the model bench miss model_agreement, because the model reads its currents from the core and loads alone, where that slip is not. They are held in the loads' configuration because its own checks end in seconds, so their runs take cores that stand idle while netgen compares the core's netlists in the macro's run and the core's.
 
-The core is 404.7 um by 631.3 um (0.2555 mm2) and the loads 14.4 um by 22.6 um, both drawn in doc/plots/layout.png.
+The drawn delay line has a configuration of its own, signoff/delay_line.toml, with DRC, LVS and extraction of delay_line and one row at tt, ss_cold and ff_hot, which runs the line alone with its four phases from 2 kOhm sources with 1 ns edges. The line is drawn as one leaf, so that its phase lines are extracted, and its stage stays a subcircuit of its schematic. In the same CI run it passed DRC, LVS and its planted fault, and gave this figure.
+
+LINE_TABLE
+
+Its planted fault holds the mute pulls of stages 1 to 10 high, in the schematic and the layout script alike, the pattern that balances the units without a 50% stream behind it. The muted output is still zero, so only the in-band peak after release (mute_release) catches it, in the macro's mute bench on the schematics at tt. Its mute runs take cores that stand idle during the macro's netlist matches.
+
+The drawn clock generator has a configuration of its own, signoff/clock_gen.toml, with DRC, LVS and extraction of clock_gen and one row at tt, ss_cold and ff_hot, the conduction gap into the drawn delay line as `make extract` writes it, so that its phase lines carry their extracted wiring and the gates of every stage. In the same CI run it passed DRC and LVS, and gave this figure.
+
+CLOCK_TABLE
+
+The core is 404.7 um by 631.3 um (0.2555 mm2), the loads 14.4 um by 22.6 um, the delay line 231.0 um by 34.6 um and the clock generator 74.5 um by 13.4 um, all drawn in doc/plots/layout.png.
 
 ## Running it
 
