@@ -31,11 +31,14 @@ unit: tools
 	tclsh tests/load_test.tcl
 	tclsh tests/mute_test.tcl
 	tclsh tests/powerup_test.tcl
+	tclsh tests/macro_runs_test.tcl
 
 # Run the configurations side by side, each printing its report when it ends
 # The core's netlist match takes minutes in each run, so running them one after the
-# other would double the wall time.
+# other would double the wall time. The macro's benches wait for its matches, so the runs
+# that hold no core, with their faults, run at a lower priority and leave netgen its cores.
 RUNS_OF_CONFIGS := $(CONFIGS:signoff/%.toml=run-%)
+WITH_CORE := firdac dac_core
 .PHONY: $(RUNS_OF_CONFIGS)
 
 signoff: extract
@@ -43,7 +46,7 @@ signoff: extract
 
 $(RUNS_OF_CONFIGS): run-%:
 	@echo "signoff run signoff/$*.toml"
-	$(SIGNOFF) run signoff/$*.toml
+	$(if $(filter $*,$(WITH_CORE)),,nice -n 10 )$(SIGNOFF) run signoff/$*.toml
 
 # Draw the datasheet's curves from a typical run and a run of the trim and noise at each corner
 # Leave the corners to the rows, which cover all three, because the reach rows hold at tt

@@ -54,10 +54,11 @@ proc codes::figures {folder} {
 proc codes::main {folder} {
     global env
     wave::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER}
+    set folder [file normalize $folder]
     cd $folder
     puts "starting the nine codes in [llength $macro_runs::chunks] runs at $env(SIGNOFF_CORNER)"
     set decks [macro_runs::write_chunks]
-    macro_runs::finish [macro_runs::start $decks] $decks
+    puts "ran in [macro_runs::shared $folder $decks [macro_runs::chunk_waves]]"
 
     set figures [figures .]
     set code 0

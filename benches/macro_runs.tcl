@@ -108,6 +108,12 @@ proc macro_runs::write_chunks {} {
     return $decks
 }
 
+# Give the waves that the chunks' decks write
+proc macro_runs::chunk_waves {} {
+    variable chunks
+    return [lmap codes $chunks {string cat codes_[join $codes ""]_wave.txt}]
+}
+
 # Read the wave that a chunk's deck wrote
 proc macro_runs::chunk_wave {folder codes} {
     return [wave::read [file join $folder codes_[join $codes ""]_wave.txt] 2]
@@ -144,4 +150,97 @@ proc macro_runs::finish {channels decks} {
     if {[llength $failed] > 0} {
         error "the simulation of [join $failed {, }] failed, see the logs beside them"
     }
+}
+
+# Run decks side by side in a folder and wait for them
+proc macro_runs::run_decks {folder decks} {
+    set here [pwd]
+    cd $folder
+    set status [catch {finish [start $decks] $decks} message]
+    cd $here
+    if {$status} {
+        error $message
+    }
+}
+
+# Give a deck's text with every file it includes written out in its place, comment lines left
+# out, so that two benches' copies of one netlist give the same text
+proc macro_runs::expanded {path {depth 1}} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read the deck '$path'"
+    }
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "*"} {
+            continue
+        }
+        if {$depth > 0 && [regexp -nocase {^\.include\s+(\S+)\s*$} $line -> included]} {
+            lappend lines [expanded $included [expr {$depth - 1}]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# Give the digest of a bench folder's decks and of the files that they include
+proc macro_runs::key {folder decks} {
+    set path [file join $folder runs_key.txt]
+    set channel [open $path w]
+    foreach deck $decks {
+        puts $channel "deck $deck"
+        puts $channel [expanded [file join $folder $deck]]
+    }
+    close $channel
+    if {[catch {exec sha256sum $path} output] || ![regexp {^([0-9a-f]{64})\s} $output -> digest]} {
+        error "cannot take the digest of $path: $output"
+    }
+    return $digest
+}
+
+# Run a bench folder's decks once for every bench of the same sign-off run that writes them alike
+# The codes and model benches both play the nine codes on the same netlists at each corner. The
+# first bench to claim the decks' digest runs them in a folder of the run's own, beside the
+# benches' folders, and any other waits for them, polling every half second. Each then copies
+# the waves and logs into its own folder.
+proc macro_runs::shared {folder decks waves {polls 2400} {runner macro_runs::run_decks}} {
+    set key [key $folder $decks]
+    set base [file join [file dirname [file dirname $folder]] shared_runs]
+    file mkdir $base
+    set place [file join $base $key]
+    if {![catch {open $place.claim {WRONLY CREAT EXCL}} channel]} {
+        close $channel
+        file mkdir $place
+        foreach deck $decks {
+            file copy -force [file join $folder $deck] $place
+        }
+        if {[catch {{*}$runner $place $decks} message]} {
+            set channel [open [file join $place failed] w]
+            puts $channel $message
+            close $channel
+            error $message
+        }
+        close [open [file join $place done] w]
+    } else {
+        for {set poll 0} {$poll < $polls && ![file exists [file join $place done]]} {incr poll} {
+            if {[file exists [file join $place failed]]} {
+                set channel [open [file join $place failed] r]
+                set message [string trim [read $channel]]
+                close $channel
+                error "the shared runs in $place failed: $message"
+            }
+            after 500
+        }
+        if {![file exists [file join $place done]]} {
+            error "the shared runs in $place did not end within $polls polls"
+        }
+    }
+    foreach name [concat $waves [lmap deck $decks {string cat [file rootname $deck].log}]] {
+        if {[catch {file copy -force [file join $place $name] $folder} message]} {
+            error "the shared runs left no $name: $message"
+        }
+    }
+    return $place
 }

@@ -313,28 +313,25 @@ proc model_bench::main {folder} {
     # Check the environment
     wave::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER}
     set supply $env(SIGNOFF_VDD)
+    set folder [file normalize $folder]
     cd $folder
 
-    # Start the transistor runs, which take longest
-    puts "starting the nine codes on transistors in [llength $chunks] runs"
-    set decks [macro_runs::write_chunks]
-    set channels [macro_runs::start $decks]
-
-    # Measure the tap currents, the trim law and the loads
+    # Start the block run, then run the nine codes on transistors or wait for the codes bench's
+    # runs of the same decks
     puts "reading tap currents, trim law and loads at $env(SIGNOFF_CORNER)"
+    write_block_deck blocks.sp $supply
+    set blocks [macro_runs::start blocks.sp]
+    puts "the nine codes on transistors in [llength $chunks] runs"
     if {[catch {
-        write_block_deck blocks.sp $supply
-        macro_runs::finish [macro_runs::start blocks.sp] blocks.sp
-        set readings [readings [collect_readings .] blocks.log]
-        set parameters [parameters $readings $supply]
+        set decks [macro_runs::write_chunks]
+        puts "ran in [macro_runs::shared $folder $decks [macro_runs::chunk_waves]]"
     } message]} {
-        macro_runs::stop $channels
+        macro_runs::stop $blocks
         error $message
     }
+    macro_runs::finish $blocks blocks.sp
+    set parameters [parameters [readings [collect_readings .] blocks.log] $supply]
     write_parameters model.params $parameters "FIR-DAC model parameters, $env(SIGNOFF_CORNER), from blocks.sp"
-
-    puts "waiting for the transistor runs"
-    macro_runs::finish $channels $decks
 
     # Compare the settled codes
     set transistor {}

@@ -6,13 +6,14 @@
 .param edge = 0.5n
 .param first_rise = 10n
 .param start = {first_rise + 1n}
-.param window = {start + 24 * period}
+.param window = {start + 21 * period}
 .csparam period = {period}
 .csparam window = {window}
 
-* 4/8 duty from a frame boundary, three frames of flush and one more
-* The line is full after 20 clocks. One frame read from clock 24 and two frames read from clock 32
-* of one run gave the same -54.706 dBFS (mismatch seed 7 at tt, drawn blocks).
+* 4/8 duty from a frame boundary, 21 clocks of flush and one frame
+* The line is full after 20 clocks. On one run (mismatch seed 7 at tt, drawn blocks) one frame
+* read from clock 21 gave -54.707 dBFS, from clock 24 -54.706 dBFS, from clock 20 -54.718 dBFS
+* and from clock 19 -49.4 dBFS, and two frames read from clock 32 -54.706 dBFS.
 vdin din_drive 0 pulse(0 {vdd} {start} {edge} {edge} {4 * period - edge} {8 * period})
 rdin din_drive din 200
 
