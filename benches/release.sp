@@ -1,4 +1,5 @@
 * Mute released against the clock edges
+.include build/extracted/delay_line.spice
 
 .param period=81.380208n
 .param edge=0.5n

@@ -161,8 +161,23 @@ proc datasheet::limit {row} {
 }
 
 # Make the table of every row, with the netlist that each came from
-proc datasheet::table {rows values} {
+# Further pairs of rows and values follow the first, for rows that another configuration of the
+# same run holds, each row read from its own configuration's values.
+proc datasheet::table {rows values args} {
+    if {[llength $args] % 2} {
+        error "rows without their values"
+    }
     set lines [list "| Parameter | Min | Typ | Max | Unit | Limit | Netlist |" "|---|---|---|---|---|---|---|"]
+    lappend lines {*}[own_lines $rows $values]
+    foreach {more others} $args {
+        lappend lines {*}[own_lines $more $others]
+    }
+    return [join $lines \n]
+}
+
+# Make the table lines of one configuration's rows
+proc datasheet::own_lines {rows values} {
+    set lines {}
     foreach row $rows {
         set name [dict get $row name]
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
@@ -181,7 +196,7 @@ proc datasheet::table {rows values} {
         }
         lappend lines "| [dict get $row about] | [number $least] | [number $typical] | [number $greatest] | $unit | [limit $row] | $netlist |"
     }
-    return [join $lines \n]
+    return $lines
 }
 
 # Replace the table between its markers in a document
@@ -206,18 +221,25 @@ proc datasheet::update {document table note} {
 
 # Run as a command
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh doc/datasheet.tcl VALUES_CSV RUN_NAME DOCUMENT"
+    if {[llength $argv] < 3 || [llength $argv] % 2 == 0} {
+        puts stderr "usage: tclsh doc/datasheet.tcl VALUES_CSV RUN_NAME DOCUMENT \[CONFIGURATION VALUES_CSV ...\]"
         exit 2
     }
     lassign $argv values_path run document
     if {[catch {
         set rows [datasheet::rows {signoff/firdac.limits.toml signoff/firdac.toml}]
-        set table [datasheet::table $rows [datasheet::values $values_path]]
+        set count [llength $rows]
+        set more {}
+        foreach {path others} [lrange $argv 3 end] {
+            set extra [datasheet::rows [list $path]]
+            lappend more $extra [datasheet::values $others]
+            incr count [llength $extra]
+        }
+        set table [datasheet::table $rows [datasheet::values $values_path] {*}$more]
         datasheet::update $document $table "Figures from $run."
     } message]} {
         puts stderr "datasheet: $message"
         exit 1
     }
-    puts "datasheet: [llength $rows] rows written into $document"
+    puts "datasheet: $count rows written into $document"
 }

@@ -56,6 +56,21 @@ expect typical_one_point {lindex [datasheet::spread {{tt 1.0 {temp=25 vdd=1.8}} 
 expect least_first {lindex [datasheet::spread {{ss_cold -1.0} {tt 2.0} {ff_hot 3.0}}] 0} -1.0 0
 expect greatest_first {lindex [datasheet::spread {{ss_cold 9.0} {tt 2.0} {ff_hot 3.0}}] 2} 9.0 0
 
+# Rows of a second configuration follow, each read from its own values
+puts "second configuration"
+set extra [datasheet::rows [list [file join $cases rows_extra.toml]]]
+set table [datasheet::table $rows [datasheet::values [file join $cases values.csv]] $extra [datasheet::values [file join $cases values_extra.csv]]]
+set lines [split $table \n]
+report [expr {[llength $lines] == 2 + [llength $rows] + [llength $extra]}] extra_count "[llength $lines] lines"
+report [string match "| Gap while mute is released |*" [lindex $lines end]] extra_last "last line [lindex $lines end]"
+set own [cells [table_line $table "Nine settled duty codes, largest distance from the endpoint line"]]
+report [expr {[lrange $own 1 3] eq {0.031 0.0521 0.0695}}] extra_own_values "macro row gave [lrange $own 1 3]"
+set same [cells [table_line $table "Same row name in another configuration"]]
+report [expr {[lrange $same 1 3] eq {0.25 {} 0.25}}] extra_same_name "second configuration's row gave [lrange $same 1 3]"
+set gap [cells [table_line $table "Gap while mute is released"]]
+report [expr {[lrange $gap 1 3] eq {0.829 {} 0.853}}] extra_spread "gave [lrange $gap 1 3]"
+expect_error extra_without_values {datasheet::table $rows [datasheet::values [file join $cases values.csv]] $extra} "rows without their values"
+
 # Replace only the block between the markers
 puts "document"
 file copy -force [file join $cases document.md] [file join $scratch document.md]
