@@ -35,17 +35,24 @@ set track 0.28
 set line_pitch 1.28
 set vss_rail {0.05 0.55}
 set return_track -1.2
-set n_lines {}
 set shields {}
-set y 1.1
-foreach net {ph1 ph2 vss muted} {
-    if {$net eq "vss"} {
-        dict set shields $net $y
-    } else {
-        dict set n_lines $net $y
+
+# Stack nets upwards from y at the line pitch, the shield apart from the signal lines
+proc line_stack {y nets shield} {
+    global line_pitch shields
+    set lines {}
+    foreach net $nets {
+        if {$net eq $shield} {
+            dict set shields $net $y
+        } else {
+            dict set lines $net $y
+        }
+        set y [expr {$y + $line_pitch}]
     }
-    set y [expr {$y + $line_pitch}]
+    return $lines
 }
+
+set n_lines [line_stack 1.1 {ph1 ph2 vss muted} vss]
 set n_middle [expr {[dict get $n_lines muted] + $track + 0.83}]
 set channel [expr {$n_middle + 0.83}]
 set pad_span [list [expr {$channel + 0.5}] [expr {$channel + 0.9}]]
@@ -55,16 +62,7 @@ set p_top $p_bottom
 foreach pair $stage_pairs {
     set p_top [expr {max($p_top, $p_bottom + [lindex $pair 3])}]
 }
-set p_lines {}
-set y [expr {$p_top + 0.3}]
-foreach net {mutedb vdd ph2b ph1b} {
-    if {$net eq "vdd"} {
-        dict set shields $net $y
-    } else {
-        dict set p_lines $net $y
-    }
-    set y [expr {$y + $line_pitch}]
-}
+set p_lines [line_stack [expr {$p_top + 0.3}] {mutedb vdd ph2b ph1b} vdd]
 set vdd_low [expr {[dict get $p_lines ph1b] + $track + 0.26}]
 set vdd_rail [list $vdd_low [expr {$vdd_low + 0.7}]]
 set height [lindex $vdd_rail 1]
