@@ -66,14 +66,14 @@ set bmargin 5
 set label "drawn by make plots (doc/plots/plot.tcl)" at screen 0.99, 0.025 right font ",7"
 
 set output "@OUT@/step.png"
-set title "Step response, extracted core, tt, 1.8 V, 25 C (shape error @STEP@ %FS)"
+set title "Step response, extracted blocks, tt, 1.8 V, 25 C (shape error @STEP@ %FS)"
 set xlabel "clocks after the first tap switches"
 set ylabel "v(outp) - v(outn) (mV)"
 plot "@OUT@/step_trace.dat" using 1:2 with lines lw 2 title "transistors", \
      "@OUT@/step_ideal.dat" using 1:2 with points pt 7 ps 0.8 title "running sum of the coefficients"
 
 set output "@OUT@/codes.png"
-set title "Settled duty codes, extracted core, tt, 1.8 V, 25 C"
+set title "Settled duty codes, extracted blocks, tt, 1.8 V, 25 C"
 set xlabel "duty code (eighths)"
 set ylabel "v(outp) - v(outn) (mV)"
 set y2label "distance from the endpoint line (%FS)"

@@ -20,16 +20,16 @@ The coefficients are the three-fold convolution of an 8-tap moving average with 
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every block is drawn, and every row simulates the core from its merged extraction (build/merged/dac_core.spice) and the loads, the delay line and the clock generator from Magic's extraction of their layouts. The wires between the blocks are still estimated capacitors in the top level (analog/firdac.spice), because the macro's top level is not drawn yet. The model row compares the real-number model, with its parameters from DC runs of the extracted core and loads at the same corner, with the nine settled codes of the whole macro. The mute rows hold the macro muted with the clock stopped low, and the release rows take and release mute at every offset from the clock edges at ff_hot, where an asynchronous release gave a runt phase. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model. All three configurations ended that run with SIGNOFF PASS. The stretch row gates nothing and stays listed in signoff/pending.
+The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every block is drawn, and every row simulates the core from its merged extraction (build/merged/dac_core.spice) and the loads, the delay line and the clock generator from Magic's extraction of their layouts. The wires between the blocks are still estimated capacitors in the top level (analog/firdac.spice), because the macro's top level is not drawn yet. The model row compares the real-number model, with its parameters from DC runs of the extracted core and loads at the same corner, with the nine settled codes of the whole macro. The mute rows hold the macro muted with the clock stopped low. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model. All five configurations ended that run with SIGNOFF PASS. The stretch row gates nothing and stays listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Step response, largest error against the running sum of the coefficients, typical | at most 0.5 | 0.0009 | %FS | tt | 0.0009 | 0.0009 | met on the schematic |
-| Step response, largest error against the running sum of the coefficients | at most 0.5 | 0.0018 | %FS | ss_cold | 0.0008 | 0.0018 | met on the schematic |
-| Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.046 | %FS | tt | 0.046 | 0.046 | met on the schematic |
-| Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.0801 | %FS | ss_cold | 0.0318 | 0.0801 | met on the schematic |
-| Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 244.23 | uA | tt | 244.23 | 244.23 | met on the schematic |
-| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -53.3 | dBFS | tt sample 23 | -55.7 | -53.3 | met on the schematic |
+| Step response, largest error against the running sum of the coefficients, typical | at most 0.5 | 0.0009 | %FS | tt | 0.0009 | 0.0009 | met |
+| Step response, largest error against the running sum of the coefficients | at most 0.5 | 0.0018 | %FS | ss_cold | 0.0008 | 0.0018 | met |
+| Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.0293 | %FS | tt | 0.0293 | 0.0293 | met |
+| Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.0359 | %FS | ss_cold | 0.0293 | 0.0359 | met |
+| Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 251.67 | uA | tt | 251.67 | 251.67 | met |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -53.296 | dBFS | tt sample 13 | -55.536 | -53.296 | met |
 | Sigma over mean of the smallest coefficient's tail current | at most 0.05 | 0.0015529 |  | tt, sigma/mean of 30 samples | 0.0015529 | 0.0015529 | met |
 | Full-scale swing after trim against 800 mV, 1.8 V, 25 C | at least -0.5, at most 0.5 | -0.1915 | % | ff_hot temp=25 vdd=1.8 | -0.1915 | 0.1297 | met |
 | Full-scale swing after trim against 800 mV, at the supply limits, 25 C | at least -1, at most 1 | -0.2653 | % | ff_hot temp=25 vdd=1.62 | -0.2653 | 0.195 | met |
@@ -38,24 +38,22 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in C
 | Trim range, half the span between codes 0 and 127 over its middle | at least 20 | 20.159 | % | ff_hot | 20.159 | 20.177 | met |
 | Largest full-scale change between adjacent trim codes | at most 0.4 | 0.39802 | % | ss_cold | 0.39771 | 0.39802 | met |
 | Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | at least 90 | 94.752 | dB | ss_cold | 94.752 | 96.299 | met |
-| Real-number model against the transistors, nine settled codes | at most 0.2 | 0.0882 | %FS | ss_cold | 0.0317 | 0.0882 | met on the schematic |
-| Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | at least 0.5, at most 3 | 0.8198 | ns | ff_hot | 0.8198 | 1.8396 | met on the schematic |
-| Bits at taps 1 and 20 that differ from the delayed input | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Droop of a stored dynamic node over half a clock | at most 50 | 7.0062 | mV | ff_hot | 1.1302 | 7.0062 | met on the schematic |
+| Real-number model against the transistors, nine settled codes | at most 0.2 | 0.0404 | %FS | ss_cold | 0.0327 | 0.0404 | met |
+| Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | at least 0.5, at most 3 | 0.7959 | ns | ff_hot | 0.7959 | 2.0968 | met |
+| Bits at taps 1 and 20 that differ from the delayed input | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Droop of a stored dynamic node over half a clock | at most 50 | 2.321 | mV | tt | 1.8575 | 2.321 | met |
 | On-resistance of the MSB trim unit's gate switch | at most 1000 | 282.37 | Ohm | ss_cold | 47.607 | 282.37 | met |
 | Lowest tail drain voltage, all ones, code 64 | at least 0.6 | 0.77267 | V | ss_cold | 0.77267 | 1.198 | met |
 | Lowest Vds of a conducting switch, all ones, code 64 | at least 0.3 | 0.40033 | V | ss_cold | 0.40033 | 0.42833 | met |
 | Lowest part, below 800 mV, that code 0 still trims | at least 20 | 20.148 | % | tt | 20.148 | 20.148 | met |
 | Highest part, above 800 mV, that code 127 still trims | at least 20 | 20.201 | % | tt | 20.201 | 20.201 | met |
 | Time from the reference's edge until the full scale stays within 0.1% of its final value | at most 60 | 43.932 | us | ff_hot | 42.685 | 43.932 | met |
-| Conduction gap between the phases while mute is taken and released at every offset from the clock edges | at least 0.5, at most 3 | 0.8294 | ns | ff_hot | 0.8294 | 0.8533 | met on the schematic |
-| Phase pulses that turn back before the far rail while mute is taken and released at every offset from the clock edges | at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
-| Step from the settled 4/8 level to the muted output | at least -1, at most 1 | -0.3113 | mV | ss_cold | -0.3113 | -0.0523 | met on the schematic |
-| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | at most 1 | 0.3245 | mV | ss_cold | 0.0544 | 0.3245 | met on the schematic |
-| Supply current of the muted macro with the clock stopped low, vdd pin plus reference | at most 235 | 231.94 | uA | ff_hot | 227.31 | 231.94 | met on the schematic |
-| Supply current of the muted macro with the clock and the reference stopped | at most 10 | 4.2422 | uA | ff_hot | 0.0062 | 4.2422 | met on the schematic |
+| Step from the settled 4/8 level to the muted output | at least -1, at most 1 | -0.1357 | mV | ss_cold | -0.1357 | -0.0047 | met |
+| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | at most 1 | 0.1414 | mV | ss_cold | 0.0048 | 0.1414 | met |
+| Supply current of the muted macro with the clock stopped low, vdd pin plus reference | at most 235 | 231.95 | uA | ff_hot | 227.29 | 231.95 | met |
+| Supply current of the muted macro with the clock and the reference stopped | at most 10 | 4.2493 | uA | ff_hot | 0.0062 | 4.2493 | met |
 
-The drawn core has a configuration of its own, signoff/dac_core.toml, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS and the extraction of dac_core, and holds the core alone at tt, ss_cold, ff_hot and sf_cold (sf, 1.62 V, 0 C) to two rows of the design's own. In the same CI run it passed DRC with no error, LVS and both of its planted faults, and its rows gave these figures on the merged extraction.
+The drawn core has a configuration of its own, signoff/dac_core.toml, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS and the extraction of dac_core, and holds the core alone at tt, ss_cold, ff_hot and sf_cold (sf, 1.62 V, 0 C) to two rows of the design's own. In the same CI run it passed DRC with no error, LVS and its planted fault, and its rows gave these figures on the merged extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,13 +72,19 @@ The two planted faults of the top level lie in analog/firdac.spice, outside ever
 
 The drawn delay line has a configuration of its own, signoff/delay_line.toml, with DRC, LVS and extraction of delay_line and one row at tt, ss_cold and ff_hot, which runs the line alone with its four phases from 2 kOhm sources with 1 ns edges. The line is drawn as one leaf, so that its phase lines are extracted, and its stage stays a subcircuit of its schematic. In the same CI run it passed DRC, LVS and its planted fault, and gave this figure.
 
-LINE_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bits at taps 1 and 20 that differ from the delayed input, phases from sources | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 Its planted fault holds the mute pulls of stages 1 to 10 high, in the schematic and the layout script alike, the pattern that balances the units without a 50% stream behind it. The muted output is still zero, so only the in-band peak after release (mute_release) catches it, in the macro's mute bench on the schematics at tt. Its mute runs take cores that stand idle during the macro's netlist matches.
 
-The drawn clock generator has a configuration of its own, signoff/clock_gen.toml, with DRC, LVS and extraction of clock_gen and one row at tt, ss_cold and ff_hot, the conduction gap into the drawn delay line as `make extract` writes it, so that its phase lines carry their extracted wiring and the gates of every stage. In the same CI run it passed DRC and LVS, and gave this figure.
+The drawn clock generator has a configuration of its own, signoff/clock_gen.toml, with DRC, LVS and extraction of clock_gen and one row at tt, ss_cold and ff_hot, the conduction gap into the drawn delay line as `make extract` writes it, so that its phase lines carry their extracted wiring and the gates of every stage. The release rows run there too, into the same line: they take and release mute at every offset from the clock edges at ff_hot, where an asynchronous release gave a runt phase, and need no core, so they run beside the core's netlist matches. In the same CI run it passed DRC and LVS, and gave these figures.
 
-CLOCK_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conduction gap between the ph1 and ph2 transmission gates into the drawn delay line, both polarities, each clock edge | at least 0.5, at most 3 | 0.7959 | ns | ff_hot | 0.7959 | 2.0968 | met |
+| Conduction gap between the phases while mute is taken and released at every offset from the clock edges | at least 0.5, at most 3 | 0.7838 | ns | ff_hot | 0.7838 | 0.8354 | met |
+| Phase pulses that turn back before the far rail while mute is taken and released at every offset from the clock edges | at most 0 | 0 |  | ff_hot | 0 | 0 | met |
 
 The core is 404.7 um by 631.3 um (0.2555 mm2), the loads 14.4 um by 22.6 um, the delay line 231.0 um by 34.6 um and the clock generator 74.5 um by 13.4 um, all drawn in doc/plots/layout.png.
 
@@ -94,7 +98,7 @@ Run the whole macro at typical (the core is drawn and extracted first, then the 
 make sim
 ```
 
-Run the tests of the project's own scripts, draw every block, extract the core and the delay line, then run `signoff run` on every configuration in `signoff/`, side by side (19 minutes on 8 cores in CI):
+Run the tests of the project's own scripts, draw every block, extract the core and the delay line, then run `signoff run` on every configuration in `signoff/`, side by side (24 minutes on 8 cores in CI, see the design notes for the time of each step):
 
 ```
 make test
@@ -144,9 +148,9 @@ zeros -0.3995
 | analog/ | one SPICE subcircuit a block: clock_gen, delay_stage, delay_line, dac_core, load and the top level firdac |
 | layout/ | the Magic scripts that draw dac_core, load, delay_line and clock_gen with their shared drawing procedures, and the merge of the core's extracted netlist |
 | models/ | the real-number SystemVerilog model of the macro |
-| benches/ | ngspice decks, the trim and model command benches, the model's testbench, the Tcl figure scripts in benches/post/, the generator of the release bench's mute schedule, and the crossed corners |
+| benches/ | ngspice decks, the trim, codes and model command benches with the whole-macro runs that the last two share (macro_runs.tcl), the model's testbench, the Tcl figure scripts in benches/post/, the generator of the release bench's mute schedule, and the crossed corners |
 | signoff/ | the macro's configuration with the copy of the locked limits, the configurations of the four drawn blocks, and the pending list |
 | trim/ | the production trim procedure |
-| tests/ | tests of the trim procedure, the figure scripts, the merge, the model and the datasheet tables, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| tests/ | tests of the trim procedure, the figure scripts, the shared whole-macro runs, the merge, the model and the datasheet tables, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/ | the machine check that the make targets run first |
 | doc/ | the datasheet, the records on the model, the design review, the design notes and the plots with their generators |

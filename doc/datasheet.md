@@ -56,43 +56,44 @@ The reference and the clock come from the SoC. The reference current charges the
 
 ## Electrical characteristics
 
-Every row below is a row of the specification or of the design's own, from the macro's sign-off configuration at three corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Min and Max are the least and greatest value over the corners, samples and supply or temperature points of the row. Typ is the value at tt, or the mean of its values at tt where there are several samples or both gap polarities, and stays empty for a row that tt gives at two supplies or two temperatures. The Netlist column tells where a figure comes from. "extracted blocks" means that every block is drawn and simulated from its extraction, the core from its merged extraction and the loads, the delay line and the clock generator from Magic's, and the model row compares the model with the whole macro on those blocks. The wires between the blocks are still estimated capacitors of the top level, because the macro's top level is not drawn yet.
+Every row below is a row of the specification or of the design's own, from the macro's sign-off configuration, and the last three from the clock generator's, which drives the drawn delay line alone, at three corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Min and Max are the least and greatest value over the corners, samples and supply or temperature points of the row. Typ is the value at tt, or the mean of its values at tt where there are several samples or both gap polarities, and stays empty for a row that tt gives at two supplies or two temperatures. The Netlist column tells where a figure comes from. "extracted blocks" means that every block is drawn and simulated from its extraction, the core from its merged extraction and the loads, the delay line and the clock generator from Magic's, and the model row compares the model with the whole macro on those blocks. The wires between the blocks are still estimated capacitors of the top level, because the macro's top level is not drawn yet.
 
 <!-- electrical characteristics, written by doc/datasheet.tcl -->
-Figures from the `signoff run signoff/firdac.toml` of CI's `make test` on a clean clone.
+Figures from the `signoff run` of signoff/firdac.toml and, for the last three rows, of signoff/clock_gen.toml in CI's `make test` on a clean clone.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|
-| Step response, largest error against the running sum of the coefficients, typical | 0.0009 | 0.0009 | 0.0009 | %FS | at most 0.5 | extracted core and loads |
-| Step response, largest error against the running sum of the coefficients | 0.0008 | 0.0009 | 0.0018 | %FS | at most 0.5 | extracted core and loads |
-| Nine settled duty codes, largest distance from the endpoint line, typical | 0.046 | 0.046 | 0.046 | %FS | at most 0.3 | extracted core and loads |
-| Nine settled duty codes, largest distance from the endpoint line | 0.0318 | 0.046 | 0.0801 | %FS | at most 0.3 | extracted core and loads |
-| Total supply current, vdd pin plus reference, 50% duty pattern | 244.2 | 244.2 | 244.2 | uA | at most 500 | extracted core and loads |
-| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | -55.7 | -54.44 | -53.3 | dBFS | at most -40 | extracted core and loads |
-| Sigma over mean of the smallest coefficient's tail current | 0.001553 | 0.001553 | 0.001553 |  | at most 0.05 | extracted core and loads |
-| Full-scale swing after trim against 800 mV, 1.8 V, 25 C | -0.1915 | 0.1297 | 0.1297 | % | at least -0.5, at most 0.5 | extracted core and loads |
-| Full-scale swing after trim against 800 mV, at the supply limits, 25 C | -0.2653 |  | 0.195 | % | at least -1, at most 1 | extracted core and loads |
-| Full-scale swing before trim (default code) against 800 mV, 1.8 V, 25 C | -14.43 | -0.1883 | 13.08 | % | none | extracted core and loads |
-| Trimmed full-scale swing at 0 C and 85 C against its value at 25 C | -1.117 |  | 3.264 | % | at least -1, at most 1 (stretch) | extracted core and loads |
-| Trim range, half the span between codes 0 and 127 over its middle | 20.16 | 20.17 | 20.18 | % | at least 20 | extracted core and loads |
-| Largest full-scale change between adjacent trim codes | 0.3977 | 0.3979 | 0.398 | % | at most 0.4 | extracted core and loads |
-| Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | 94.75 | 95.53 | 96.3 | dB | at least 90 | extracted core and loads |
-| Real-number model against the transistors, nine settled codes | 0.0317 | 0.0507 | 0.0882 | %FS | at most 0.2 | model against extracted core and loads |
-| Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | 0.8198 | 1.143 | 1.84 | ns | at least 0.5, at most 3 | schematic |
-| Bits at taps 1 and 20 that differ from the delayed input | 0 | 0 | 0 |  | at most 0 | schematic |
-| Droop of a stored dynamic node over half a clock | 1.13 | 1.13 | 7.006 | mV | at most 50 | schematic |
-| On-resistance of the MSB trim unit's gate switch | 47.61 | 116.7 | 282.4 | Ohm | at most 1000 | extracted core and loads |
-| Lowest tail drain voltage, all ones, code 64 | 0.7727 | 0.9775 | 1.198 | V | at least 0.6 | extracted core and loads |
-| Lowest Vds of a conducting switch, all ones, code 64 | 0.4003 | 0.4233 | 0.4283 | V | at least 0.3 | extracted core and loads |
-| Lowest part, below 800 mV, that code 0 still trims | 20.15 | 20.15 | 20.15 | % | at least 20 | extracted core and loads |
-| Highest part, above 800 mV, that code 127 still trims | 20.2 | 20.2 | 20.2 | % | at least 20 | extracted core and loads |
-| Time from the reference's edge until the full scale stays within 0.1% of its final value | 42.69 | 42.69 | 43.93 | us | at most 60 | extracted core and loads |
-| Conduction gap between the phases while mute is taken and released at every offset from the clock edges | 0.8294 |  | 0.8533 | ns | at least 0.5, at most 3 | schematic |
-| Phase pulses that turn back before the far rail while mute is taken and released at every offset from the clock edges | 0 |  | 0 |  | at most 0 | schematic |
-| Step from the settled 4/8 level to the muted output | -0.3113 | -0.0904 | -0.0523 | mV | at least -1, at most 1 | extracted core and loads |
-| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | 0.0544 | 0.0941 | 0.3245 | mV | at most 1 | extracted core and loads |
-| Supply current of the muted macro with the clock stopped low, vdd pin plus reference | 227.3 | 227.5 | 231.9 | uA | at most 235 | extracted core and loads |
-| Supply current of the muted macro with the clock and the reference stopped | 0.0062 | 0.06 | 4.242 | uA | at most 10 | extracted core and loads |
+| Step response, largest error against the running sum of the coefficients, typical | 0.0009 | 0.0009 | 0.0009 | %FS | at most 0.5 | extracted blocks |
+| Step response, largest error against the running sum of the coefficients | 0.0008 | 0.0009 | 0.0018 | %FS | at most 0.5 | extracted blocks |
+| Nine settled duty codes, largest distance from the endpoint line, typical | 0.0293 | 0.0293 | 0.0293 | %FS | at most 0.3 | extracted blocks |
+| Nine settled duty codes, largest distance from the endpoint line | 0.0293 | 0.0293 | 0.0359 | %FS | at most 0.3 | extracted blocks |
+| Total supply current, vdd pin plus reference, 50% duty pattern | 251.7 | 251.7 | 251.7 | uA | at most 500 | extracted blocks |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | -55.54 | -54.11 | -53.3 | dBFS | at most -40 | extracted blocks |
+| Sigma over mean of the smallest coefficient's tail current | 0.001553 | 0.001553 | 0.001553 |  | at most 0.05 | extracted blocks |
+| Full-scale swing after trim against 800 mV, 1.8 V, 25 C | -0.1915 | 0.1297 | 0.1297 | % | at least -0.5, at most 0.5 | extracted blocks |
+| Full-scale swing after trim against 800 mV, at the supply limits, 25 C | -0.2653 |  | 0.195 | % | at least -1, at most 1 | extracted blocks |
+| Full-scale swing before trim (default code) against 800 mV, 1.8 V, 25 C | -14.43 | -0.1883 | 13.08 | % | none | extracted blocks |
+| Trimmed full-scale swing at 0 C and 85 C against its value at 25 C | -1.117 |  | 3.264 | % | at least -1, at most 1 (stretch) | extracted blocks |
+| Trim range, half the span between codes 0 and 127 over its middle | 20.16 | 20.17 | 20.18 | % | at least 20 | extracted blocks |
+| Largest full-scale change between adjacent trim codes | 0.3977 | 0.3979 | 0.398 | % | at most 0.4 | extracted blocks |
+| Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | 94.75 | 95.53 | 96.3 | dB | at least 90 | extracted blocks |
+| Real-number model against the transistors, nine settled codes | 0.0327 | 0.0339 | 0.0404 | %FS | at most 0.2 | model against extracted blocks |
+| Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | 0.7959 | 1.235 | 2.097 | ns | at least 0.5, at most 3 | extracted blocks |
+| Bits at taps 1 and 20 that differ from the delayed input | 0 | 0 | 0 |  | at most 0 | extracted blocks |
+| Droop of a stored dynamic node over half a clock | 1.857 | 2.321 | 2.321 | mV | at most 50 | extracted blocks |
+| On-resistance of the MSB trim unit's gate switch | 47.61 | 116.7 | 282.4 | Ohm | at most 1000 | extracted blocks |
+| Lowest tail drain voltage, all ones, code 64 | 0.7727 | 0.9775 | 1.198 | V | at least 0.6 | extracted blocks |
+| Lowest Vds of a conducting switch, all ones, code 64 | 0.4003 | 0.4233 | 0.4283 | V | at least 0.3 | extracted blocks |
+| Lowest part, below 800 mV, that code 0 still trims | 20.15 | 20.15 | 20.15 | % | at least 20 | extracted blocks |
+| Highest part, above 800 mV, that code 127 still trims | 20.2 | 20.2 | 20.2 | % | at least 20 | extracted blocks |
+| Time from the reference's edge until the full scale stays within 0.1% of its final value | 42.69 | 42.69 | 43.93 | us | at most 60 | extracted blocks |
+| Step from the settled 4/8 level to the muted output | -0.1357 | -0.0047 | -0.0047 | mV | at least -1, at most 1 | extracted blocks |
+| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | 0.0048 | 0.0048 | 0.1414 | mV | at most 1 | extracted blocks |
+| Supply current of the muted macro with the clock stopped low, vdd pin plus reference | 227.3 | 227.5 | 231.9 | uA | at most 235 | extracted blocks |
+| Supply current of the muted macro with the clock and the reference stopped | 0.0062 | 0.025 | 4.249 | uA | at most 10 | extracted blocks |
+| Conduction gap between the ph1 and ph2 transmission gates into the drawn delay line, both polarities, each clock edge | 0.7959 | 1.235 | 2.097 | ns | at least 0.5, at most 3 | extracted blocks |
+| Conduction gap between the phases while mute is taken and released at every offset from the clock edges | 0.7838 |  | 0.8354 | ns | at least 0.5, at most 3 | extracted blocks |
+| Phase pulses that turn back before the far rail while mute is taken and released at every offset from the clock edges | 0 |  | 0 |  | at most 0 | extracted blocks |
 
 <!-- end of electrical characteristics -->
 
@@ -113,7 +114,7 @@ The in-band SNR is set by the PWM format of the stream, whose pulse centre moves
 
 ## Typical curves
 
-The step response and the settled codes come from the whole macro at tt on the extracted core and loads with the clock generator and the delay line from their schematics, drawn by `make plots` before those two blocks were drawn. The trim curve and the noise density come from the core and loads at each corner, and the sine spectrum from the model.
+The step response and the settled codes come from the whole macro at tt with every block drawn and extracted, drawn by `make plots` (shape error 0.0009 %FS and line error 0.0293 %FS, as in the table). The trim curve and the noise density come from the core and loads at each corner, and the sine spectrum from the model.
 
 ![Step response](plots/step.png)
 

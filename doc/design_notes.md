@@ -102,7 +102,7 @@ The delay line is drawn by layout/delay_line.tcl. The stage is one cell of 14 ki
 
 **Gap on the drawn generator.** Into the extracted line, the drawn clock generator gave a conduction gap of 3.27 ns at tt, 5.17 to 5.34 ns at ss_cold and 2.32 to 2.35 ns at ff_hot, against 0.5 to 3 ns, while its schematic into the same line gave 1.10 ns at tt (`signoff sim signoff/clock_gen.toml clock_load`, drawn and with `--schematic`). The end delays' long devices (xh1p and xk1n, L = 1.4 um) were sized against gate loads alone, and the drawn wiring adds 12.6 fF on f1d and f2d, which run across the cell to the other phase's NOR, and 5 fF on h1 and h2. L = 0.8, 0.6, 0.5 and 0.4 um on all four devices gave 1.35 to 3.29, 1.07 to 2.73, 0.95 to 2.47 and 0.81 to 2.16 ns over the three corners, on a copy of the drawn generator's extraction with those lengths. L = 0.4 um centres the window, because the crossed corners reach about 13% below ff_hot and 6% above ss_cold (see Crossed corners). The drawn generator's row now gives 0.796 to 2.097 ns (`signoff run signoff/clock_gen.toml`). The schematic alone no longer carries the wiring that these lengths are sized for, and its gap is 0.38 ns at tt (`signoff sim signoff/firdac.toml clock_gen --corner tt --schematic`), so the gap rows hold only on the drawn generator.
 
-**Clock delay on the drawn generator.** The mute latch's margin is the delay of cd behind clk, set by xj0n and xj1p (L = 1.4 um). With 11.4 fF of drawn wiring on cd, cd rose 2.07 ns after clk at ff_hot and 4.34 ns at ss_cold, and ph1 opened 5.9 ns after the rising clock edge at tt. The droop figure then read 46.8 mV at tt on the macro against 50 mV, because its window opened 5 ns after the edge, before the master inverter's edge coupled into the held n3. L = 0.6 um gives cd 0.98 ns behind clk at ff_hot and 2.25 ns at ss_cold, so the latch, which closes 0.16 to 0.27 ns after clk, keeps 0.82 ns of margin at ff_hot against the 0.69 ns of the schematic (probes of a copy of the generator's run at both corners). L = 0.4 um left 0.56 ns. The release rows on the drawn blocks gave no runt and a gap of 0.784 to 0.835 ns at ff_hot (`signoff sim signoff/firdac.toml release --corner ff_hot`).
+**Clock delay on the drawn generator.** The mute latch's margin is the delay of cd behind clk, set by xj0n and xj1p (L = 1.4 um). With 11.4 fF of drawn wiring on cd, cd rose 2.07 ns after clk at ff_hot and 4.34 ns at ss_cold, and ph1 opened 5.9 ns after the rising clock edge at tt. The droop figure then read 46.8 mV at tt on the macro against 50 mV, because its window opened 5 ns after the edge, before the master inverter's edge coupled into the held n3. L = 0.6 um gives cd 0.98 ns behind clk at ff_hot and 2.25 ns at ss_cold, so the latch, which closes 0.16 to 0.27 ns after clk, keeps 0.82 ns of margin at ff_hot against the 0.69 ns of the schematic (probes of a copy of the generator's run at both corners). L = 0.4 um left 0.56 ns. The release rows on the drawn blocks gave no runt and a gap of 0.784 to 0.835 ns at ff_hot (`signoff sim signoff/firdac.toml release --corner ff_hot`). They now run in the clock generator's configuration, into the drawn line as `make extract` writes it, and gave the same figures there (`signoff run signoff/clock_gen.toml`).
 
 **Droop window.** The drawn generator still opens ph1 up to 7.1 ns after the rising edge at ss_cold, so the droop window now opens 10 ns after each clock edge instead of 5 ns, and the change over the rest of the half clock is still scaled to the whole half clock. The delay line bench gave 2.0 mV at ss_cold on the drawn blocks (`signoff sim signoff/firdac.toml delay_line --corner ss_cold`), and the line alone with its source phases 1.45 to 1.81 mV over the three corners.
 
@@ -130,7 +130,7 @@ The model (models/firdac.sv) takes its tap currents, trim law and loads from DC 
 
 **Model against transistors.** At tt the codes 0/8 and 8/8 agree within 0.05 mV. The codes in between lie 0.2 to 0.36 mV above the model on transistors, the charge of the switching edges, which the model leaves out. That gives error_pct = 0.0446% at tt on the schematic against the 0.2% limit.
 
-**Nine codes side by side.** The nine codes on transistors take about 290 clocks, 6 CPU-min on the schematic. The bench splits them into three transients of three codes each, each flushing its own line, and runs them at once beside the block run. At tt that took 2 min 10 s and 6.3 CPU-min.
+**Nine codes side by side.** The nine codes on transistors take about 290 clocks, 6 CPU-min on the schematic. The bench splits them into three transients of three codes each, each flushing its own line, and runs them at once beside the block run. At tt that took 2 min 10 s and 6.3 CPU-min. The codes bench now plays the same three transients (benches/macro_runs.tcl), so at each corner the two benches' decks are the same text on the same netlists, and their waves were the same byte for byte in a clean-clone CI run in which both benches still ran them. Only the first of the two benches to start runs them, in a folder of the run's own named by a digest of the decks with every file that they include, comment lines left out, and the other waits for them and copies the waves. `signoff sim signoff/firdac.toml model codes --corner tt` ran them once and gave line_error_pct 0.0293 and error_pct 0.0339, as the two benches had given alone.
 
 **Mute in the model.** The model takes mute through a latch transparent while clk is low, holds the register in the muted pattern and does not shift while it is high, and shifts again from the falling edge after the one that takes a release. The first tests released mute only while clk was low, so a model that shifted at the edge that takes the release passed them. A release made while clk is high, which must give the same samples as one made in the low half clock before it, now catches that slip (tests/model_test.tcl).
 
@@ -223,10 +223,41 @@ The slowest residue samples run past their 1.5 min budget while the average stay
 
 The whole run took 19.1 min on 8 cores. The three configurations run side by side, so the loads' run and the core's, with their faults, sit under the macro's netlist matches. The CPU time of the whole run was not measured. A first CI run of the same work, while other simulations ran on the machine, took 22.9 min, with 9.7 min in the macro's matches. The CI run of the model's landing took 26.4 min and 155 CPU-min, with 11.8 min in the macro's matches, so netgen's time varies by several minutes from run to run.
 
-**Held-pattern fault beside the matches.** The held-pattern fault reruns the mute bench at three corners, clean and patched. It is held in the loads' configuration, whose own checks end in seconds, so it runs while netgen compares the core's netlists in the other two runs. The patch touches only the delay line, which every configuration reads from the same tree.
-
-**Model fault beside the macro's matches.** The model fault reruns the model bench at three corners twice, once clean and once patched, about 6 min of wall time on 8 cores. Held in the macro's configuration it would run after the macro's benches, and the whole run would have come to about 32 min. It is held in the core's configuration, whose run ends while netgen still compares the macro's netlists on one thread, so the fault takes cores that would stand idle. The patch touches only the top level, which both configurations read from the same tree.
+**Faults beside the matches.** In the mute's landing the held-pattern fault ran in the loads' configuration and the model fault in the core's, each at three corners. Since every leaf is drawn, the held-pattern fault sits in the delay line's configuration and runs the mute bench at tt only, clean and patched, and the two faults of the top level, the crossed taps and the model fault, sit in the loads' configuration and run their benches at tt only on the schematics. Those two configurations end their own checks in about a minute, so the faults run while netgen compares the core's netlists in the macro's run (see CI time with every leaf drawn).
 
 **Extraction before the runs.** Until the model landed, `make extract` spent 6.4 min in the netgen match of `signoff extract` before either configuration could start. With Magic's own extraction it takes 38 s (see Drawn core).
 
 The previous CI run, of the drawn core's landing, took 29.2 min on 8 cores and 104 CPU-min. The first CI run of the drawn core took 36 min, because the crossed-taps fault reran the step bench on the extraction and so repeated the macro's two matches (644 s). The fault now runs the step bench on the core's schematic. The crossed taps lie outside the core, so the schematic catches them as well.
+
+## CI time with every leaf drawn
+
+**First clean-clone runs.** The first CI run with every leaf drawn (`bash .ci/run` on a clean clone with an empty HOME, after the Debian packages that the tests use were removed) took 39.7 min on 8 cores and ended with exit 2, because the mute bench's leakage point failed (see Delay line and clock generator drawn). The next, with the mute deck mended, passed in 34.6 min and 187 CPU-min (user and system time of the whole machine from /proc/stat over the run), with 85 core-minutes idle. The macro's run waited 12.8 min for its two netlist matches of the core (6.8 and 6.0 min, one after the other), and its benches then took 19.6 min. A whole-macro transient costs about 1.9 s a clock on the drawn blocks (the step deck at tt, 49 clocks, 94.5 s alone). The codes bench played its 288 clocks as one deck of about 10 min a corner, the model bench played the same nine codes again, and the model fault ran the model bench at three corners, clean and patched, after the core's matches, beside the macro's benches.
+
+**What was changed.**
+- The codes bench is a command (benches/codes.tcl) that plays the nine codes as three transients side by side, as the model bench does. At tt that took 3 min 17 s (`signoff sim signoff/firdac.toml codes --corner tt`), and gave line_error_pct 0.0293 and 251.67 uA.
+- The codes and model benches share those transients at each corner (see Model, Nine codes side by side). That takes nine transients of about 100 clocks off every run, about 30 CPU-min.
+- The residue bench reads one frame from clock 21, 29 clocks a sample in place of 48. On one mismatch sample the figure agreed within 0.001 dB with two frames read from clock 32 (the deck's comment gives the figures).
+- The faults run at tt only, in the loads' and the delay line's configurations, beside the core's matches (see Faults beside the matches).
+- The release rows run in the clock generator's configuration, into the drawn line as `make extract` writes it, beside the core's matches. Their one transient at ff_hot takes about 5 min, and in the macro's run it had been the last run left.
+- The configurations that hold no core run at `nice -n 10` (Makefile), so that the core's matches keep a core each.
+
+**What did not help.**
+- Solver options on a copy of the step deck at tt on the drawn blocks, which took 94.5 s alone with 4234 time points, 18,989 iterations and 62.6 s of its 81.9 s transient in loading the devices (`rusage all`). `.option trtol=14` and `.option reltol=2e-3` each cut the points to 3293 and the iterations to about 16,000, and moved shape_error_pct from 0.0009 to 0.0031 %FS. `chgtol=1e-13` took 64 s and gave 0.0017 %FS. `abstol=1e-10` left the points and iterations as they were. `method=gear` took 150 s with 7003 points. `bypass=1` solved the operating point without gmin stepping but the reference gate moved during the run, which the fixture refuses. None was adopted, because each either moved the figure or saved no iteration.
+- A bench order with the longest runs first. signoff started the macro's runs in the order of the rows that read them, step, codes and the 30 residue samples first, whatever the order of the [[bench]] entries.
+- The lower priority did not bring the matches back to their time on an idle machine. Two copies of the macro's first match run at once took 349 and 346 s against 4.0 min alone (the same netgen inputs, copied out of a CI run), so the core's matches in the macro's run and the core's slow each other, and a lower priority of the other runs cannot mend that.
+
+**Final run.** The final CI run of this work (`bash .ci/run` on a clean clone with an empty HOME, after the Debian packages that the tests use were removed, exit 0) took 24.3 min on 8 cores and 137 CPU-min, with 52 core-minutes idle. Every configuration ended with SIGNOFF PASS.
+
+| Step | Time | Where |
+|---|---|---|
+| packages, unit tests, `make layout` and `make extract` | 1.6 min | before the configurations start |
+| clock generator's configuration | 8.3 min | DRC 28 s, LVS and pex 4 s, clock_load 66 s at three corners side by side, release 484 s at ff_hot |
+| delay line's configuration | 5.9 min | DRC 33 s, LVS 6 s, line 109 s at three corners side by side, held-pattern fault 237 s (mute at tt, clean and patched) |
+| loads' configuration | 6.8 min | DRC 24 s, LVS 2 s, row 3 s, the two faults of the top level 381 s (step and model at tt, clean and patched) |
+| core's configuration | 9.0 min | DRC 36 s, LVS and pex 461 s, rows 1 s, layout fault 60 s |
+| matches of the macro's run | 11.9 min | the core's merged netlist against its schematic (6.7 min), then its flat extraction (5.2 min) |
+| benches of the macro's run | 10.6 min | on 8 cores |
+
+In the macro's benches, each run's wall time with the other runs beside it was: codes 323 to 331 s a corner (three transients each, the three corners at once), step 144 to 164 s, residue 77 s a sample on average and 137 s at most, mute 120 s, delay_line 59 to 68 s, trim_sweep 45 s, clock_gen 19 to 22 s, model 10 to 12 s (the shared transients had ended), trim 3 s a point, and taps, noise, trim_switch and powerup 1 to 4 s each.
+
+The critical path is the macro's two matches, 11.9 min here, and then its benches, which kept the 8 cores busy for most of their 10.6 min. On a host half as fast both would double, to about 48 min, so the CI time still has no room for such a host. The matches are signoff's and take the same time in every configuration that holds the drawn core, and the benches are CPU-bound.
