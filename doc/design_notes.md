@@ -260,6 +260,6 @@ The previous CI run, of the drawn core's landing, took 29.2 min on 8 cores and 1
 
 In the macro's benches, each run's wall time with the other runs beside it was: codes 323 to 331 s a corner (three transients each, the three corners at once), step 144 to 164 s, residue 77 s a sample on average and 137 s at most, mute 120 s, delay_line 59 to 68 s, trim_sweep 45 s, clock_gen 19 to 22 s, model 10 to 12 s (the shared transients had ended), trim 3 s a point, and taps, noise, trim_switch and powerup 1 to 4 s each.
 
-A second clean-clone run in the same way, of the final commit, after the macro's benches were grouped again in their configuration and the plots redrawn, exited 0 in 25.0 min and 141 CPU-min, with 11.0 min in the macro's matches and 11.9 min in its benches, and gave the same tables.
+A second clean-clone run in the same way, after the macro's benches were grouped again in their configuration and the plots redrawn, exited 0 in 25.0 min and 141 CPU-min, with 11.0 min in the macro's matches and 11.9 min in its benches, and gave the same tables.
 
 The critical path is the macro's two matches, 11.9 min in the first of these runs, and then its benches, which kept the 8 cores busy for most of their 10.6 min. On a host half as fast both would double, to about 48 min, so the CI time still has no room for such a host. The matches are signoff's and take the same time in every configuration that holds the drawn core, and the benches are CPU-bound.
