@@ -96,12 +96,17 @@ proc macro_runs::write_deck {path codes wave} {
     close $channel
 }
 
+# Give the name of a chunk's deck and wave without their endings
+proc macro_runs::chunk_name {codes} {
+    return codes_[join $codes ""]
+}
+
 # Write one deck a chunk of codes into the current folder and give the decks' names
 proc macro_runs::write_chunks {} {
     variable chunks
     set decks {}
     foreach codes $chunks {
-        set name codes_[join $codes ""]
+        set name [chunk_name $codes]
         write_deck $name.sp $codes ${name}_wave.txt
         lappend decks $name.sp
     }
@@ -111,12 +116,12 @@ proc macro_runs::write_chunks {} {
 # Give the waves that the chunks' decks write
 proc macro_runs::chunk_waves {} {
     variable chunks
-    return [lmap codes $chunks {string cat codes_[join $codes ""]_wave.txt}]
+    return [lmap codes $chunks {string cat [chunk_name $codes]_wave.txt}]
 }
 
 # Read the wave that a chunk's deck wrote
 proc macro_runs::chunk_wave {folder codes} {
-    return [wave::read [file join $folder codes_[join $codes ""]_wave.txt] 2]
+    return [wave::read [file join $folder [chunk_name $codes]_wave.txt] 2]
 }
 
 # Start ngspice decks side by side

@@ -339,7 +339,7 @@ proc model_bench::main {folder} {
     foreach codes $chunks {
         set wave [macro_runs::chunk_wave . $codes]
         lappend transistor {*}[macro_runs::wave_levels $wave [llength $codes]]
-        lappend model {*}[model_levels . codes_[join $codes ""] $codes model.params]
+        lappend model {*}[model_levels . [macro_runs::chunk_name $codes] $codes model.params]
     }
     foreach code [concat {*}$chunks] a $transistor b $model {
         puts [format "code %d/8: transistors %.3f mV, model %.3f mV" $code [expr {1e3 * $a}] [expr {1e3 * $b}]]
