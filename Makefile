@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff plots clean tools layout layout-plot extract crossings records
+.PHONY: sim test unit signoff configs plots clean tools layout layout-plot extract crossings records
 
 # Check the machine and install the Debian packages that the runs use
 tools:
@@ -16,7 +16,10 @@ sim: tools extract
 	$(SIGNOFF) sim signoff/firdac.toml step codes --corner tt --out $(RUNS)/firdac.sim
 
 # Run the tests of the project's own code, then every configuration
-test: unit signoff
+# The tests run while the layouts are drawn and extracted, which the configurations wait for.
+test: tools
+	@$(MAKE) --no-print-directory -j2 --output-sync=target unit extract
+	@$(MAKE) --no-print-directory configs
 
 unit: tools
 	tclsh tests/trim_test.tcl
@@ -24,6 +27,7 @@ unit: tools
 	tclsh tests/dc_figures_test.tcl
 	tclsh tests/timing_figures_test.tcl
 	tclsh tests/merge_test.tcl
+	tclsh tests/wires_test.tcl
 	tclsh tests/model_test.tcl
 	tclsh tests/datasheet_test.tcl
 	tclsh tests/plots_test.tcl
@@ -32,16 +36,20 @@ unit: tools
 	tclsh tests/mute_test.tcl
 	tclsh tests/powerup_test.tcl
 	tclsh tests/macro_runs_test.tcl
+	tclsh tests/idle_noise_test.tcl
 
 # Run the configurations side by side, each printing its report when it ends
 # The core's netlist match takes minutes in each run, so running them one after the
 # other would double the wall time. The macro's benches wait for its matches, so the runs
 # that hold no core, with their faults, run at a lower priority and leave netgen its cores.
 RUNS_OF_CONFIGS := $(CONFIGS:signoff/%.toml=run-%)
-WITH_CORE := firdac dac_core
+WITH_CORE := firdac dac_core macro
 .PHONY: $(RUNS_OF_CONFIGS)
 
 signoff: extract
+	@$(MAKE) --no-print-directory configs
+
+configs:
 	@$(MAKE) --no-print-directory -j --output-sync=target $(RUNS_OF_CONFIGS)
 
 $(RUNS_OF_CONFIGS): run-%:
@@ -59,12 +67,16 @@ plots: sim
 clean:
 	rm -rf build
 
-# Extract the drawn core and merge its fingers into units and folded devices
-# The drawn delay line is extracted too, as the clock generator's load in its own configuration.
+# Extract the drawn core and the assembled macro, and merge their fingers into units and folded devices
+# The macro's top-level paint is extracted alone as well, for the wire capacitance that the
+# benches on its leaves add. The drawn delay line is extracted too, as the clock generator's
+# load in its own configuration.
 extract: layout
 	$(MAGIC) layout/extract.tcl
 	@mkdir -p build/merged
 	tclsh layout/merge.tcl build/extracted/dac_core.spice build/merged/dac_core.spice analog/dac_core.spice dac_core
+	tclsh layout/merge.tcl build/extracted/firdac.spice build/merged/firdac.spice analog/firdac.spice firdac
+	tclsh layout/wires.tcl build/extracted/firdac_wiring.spice analog/firdac.spice build/extracted/firdac_wires.spice
 	$(SIGNOFF) extract signoff/delay_line.toml delay_line
 
 # Crossed corners, outside CI
@@ -103,17 +115,19 @@ build/crossings/trim.log: benches/crossings.toml | extract
 	done
 	@mv $@.part $@
 
-# Draw the matched core, the loads, the delay line and the clock generator
+# Draw the matched core, the loads, the delay line and the clock generator, then assemble the macro
 layout:
 	@mkdir -p build/layout
 	$(MAGIC) layout/dac_core.tcl
 	$(MAGIC) layout/load.tcl
 	$(MAGIC) layout/delay_line.tcl
 	$(MAGIC) layout/clock_gen.tcl
+	$(MAGIC) layout/firdac.tcl
 
-# Draw the picture of the drawn blocks
+# Draw the pictures of the drawn blocks and of the assembled macro with its pins
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/dac_core.gds build/layout/load.gds build/layout/delay_line.gds build/layout/clock_gen.gds doc/plots/layout.png
+	$(PYTHON_EXE) doc/plots/macro.py build/layout/firdac.gds build/layout/firdac.lef doc/plots/macro.png
 
 # Long records on the model, outside CI
 # The model bench exits 1 on a missed row, so its status goes into its log and the records

@@ -60,7 +60,8 @@ proc macro_runs::write_deck {path codes wave} {
     set bits [bits $codes]
     set lines [list "FIR-DAC, duty codes [join $codes {, }]" ""]
     lappend lines ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"
-    lappend lines ".include [file join $root analog firdac.spice]" ""
+    lappend lines ".include [file join $root analog firdac.spice]" \
+        ".include [file join $root build extracted firdac_wires.spice]" ""
 
     lappend lines "* timing" ".param period = [expr {$period * 1e9}]n" ".param edge = 0.5n" \
         ".param first_rise = 10n" ""

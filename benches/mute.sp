@@ -1,5 +1,5 @@
 * FIR-DAC mute release and entry
-.include analog/firdac.spice
+.include benches/include/firdac.sp
 
 * Keep the default solver. With KLU the operating point of the drawn blocks with the reference
 * stopped failed every homotopy and fell back to a transient op, which left the clock

@@ -1,5 +1,5 @@
 * FIR-DAC carrier residue at half duty
-.include analog/firdac.spice
+.include benches/include/firdac.sp
 
 * timing
 .param period = 81.380208n

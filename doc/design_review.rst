@@ -127,6 +127,21 @@ The plan to draw every block and assemble the macro was reviewed before its work
      - serious
      - The unit stays three 0.5/20 um fingers in series. Every new device size gets a one-point ``signoff sim`` operating point before it is adopted.
      - the operating point of every bench on the core in ``signoff/firdac.toml`` and ``signoff/dac_core.toml``, and the CI time in the design notes
+   * - W2
+     - With only a layout key, the whole-macro row would simulate Magic's flat netlist of about 13,000 devices, with 11,445 mirror fingers, and a flat core of 15,895 devices was still solving its operating point after 7.5 min. The merge only knew the core's name and ports.
+     - serious
+     - The merge takes any cell with its schematic's port order, reads the loads' resistors and the antenna diodes, and refuses to hide a labelled net. The macro's extracted key is its merged flat extraction.
+     - ``macro_step`` in ``signoff/macro.toml`` (the step on the merged macro at three corners), and the small-macro cases of ``tests/merge_test.tcl``
+   * - W3
+     - LVS of the assembled macro against a schematic that held 42 ideal wire capacitors, with only firdac in its list, cannot pass, because LVS refuses ideal elements and finds no definition of the leaves.
+     - serious
+     - ``analog/firdac.spice`` holds instances only (the leaves and the antenna diodes), and the macro's cell lists the schematics of firdac and every leaf.
+     - LVS in ``signoff/macro.toml``, and the planted fault ``crossed_taps``, which LVS catches
+   * - W4
+     - Top-level capacitances typed into a file go stale with every rework of the assembly, while the rows that read them look extracted.
+     - moderate
+     - ``make extract`` extracts the top level's own paint with the leaves taken out and ``layout/wires.tcl`` writes it as the capacitor file that only the macro's benches include. The file names its generator, and the README says which part of each row's netlist is drawn.
+     - ``tests/wires_test.tcl`` (a known answer, both orders of a pair, and garbled, unknown and missing inputs), and every whole-macro row of ``signoff/firdac.toml``
    * - W5
      - The trim window is about 3.4 Ohm of 1972 Ohm. A vdd connection through seven mcons, four via1 and ten squares of metal1 adds about 3.7 Ohm, which moves the highest part that code 127 trims from 20.20% to about 19.97%, while CI extracts capacitance only and LVS does not compare resistor bodies.
      - moderate

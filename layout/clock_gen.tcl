@@ -399,5 +399,5 @@ foreach {net rail tap contact} [list vss 0 psd psc vdd $vdd_rail nsd nsc] {
 puts [format "clock_gen: %d devices, %.2f um wide, %.2f um tall" $count $right_edge $top]
 
 # Write the layout
-gds write [file tail $output]
+write_layout $output
 quit -noprompt

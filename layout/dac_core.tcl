@@ -735,5 +735,5 @@ foreach net [dict keys $tails] {
 puts "centroid offsets in um: [join $offsets {, }]"
 
 # Write the layout
-gds write [file tail $output]
+write_layout $output
 quit -noprompt

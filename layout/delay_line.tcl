@@ -432,5 +432,5 @@ puts [format "delay line: %.1f um wide, %.1f um tall" [expr {$right_edge - $left
 puts [format "stage: %.2f um of devices in its %.2f um pitch, %.2f um tall" $stage_width $pitch $height]
 
 # Write the layout
-gds write [file tail $output]
+write_layout $output
 quit -noprompt

@@ -27,6 +27,8 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] [expr {$y + 0.28}]
 }
 
+# Label a net, and keep a port's rectangle for the level above
+set pins {}
 proc label_on {name layer x1 y1 x2 y2 {port 0}} {
     set x [format %.3f [expr {($x1 + $x2) / 2}]]
     set y [format %.3f [expr {($y1 + $y2) / 2}]]
@@ -34,7 +36,21 @@ proc label_on {name layer x1 y1 x2 y2 {port 0}} {
     label $name c $layer
     if {$port} {
         port make
+        lappend ::pins [format "%s %s %s %.3f %.3f %.3f %.3f" [cellname list self] $name $layer $x1 $y1 $x2 $y2]
     }
+}
+
+# Write the layout and the port rectangles of its top cell beside it
+proc write_layout {output} {
+    gds write [file tail $output]
+    set cell [file rootname [file tail $output]]
+    set channel [open $cell.pins w]
+    foreach pin $::pins {
+        if {[lindex $pin 0] eq $cell} {
+            puts $channel [join [lrange $pin 1 end]]
+        }
+    }
+    close $channel
 }
 
 # Draw a kit device and return its cell

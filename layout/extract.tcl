@@ -1,7 +1,7 @@
-# Flat extraction of the drawn core
+# Extraction of the drawn core and the assembled macro
 
-set source build/layout/dac_core.gds
-set output build/extracted/dac_core.spice
+set sources {dac_core build/layout/dac_core.gds firdac build/layout/firdac.gds}
+set folder build/extracted
 
 # Work in a scratch folder, where Magic writes its .ext files
 file mkdir build/extract
@@ -9,24 +9,38 @@ cd build/extract
 drc off
 crashbackups stop
 
-# Read the core and flatten it
-gds read ../../$source
-load dac_core
-flatten dac_core_flat
-load dac_core_flat
-select top cell
-
 # Extract capacitance only, with every port named
-extract do local
-extract no resistance
-extract do aliases
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice -o flat.spice
+proc extract_flat {cell flat output} {
+    load $cell
+    flatten $flat
+    load $flat
+    select top cell
+    extract do local
+    extract no resistance
+    extract do aliases
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice -o $flat.spice
+    file copy -force $flat.spice $output
+}
 
-file mkdir [file dirname ../../$output]
-file copy -force flat.spice ../../$output
+# Extract each cell flat
+foreach {cell source} $sources {
+    gds read ../../$source
+    file mkdir ../../$folder
+    extract_flat $cell ${cell}_flat ../../$folder/$cell.spice
+}
+
+# Extract the macro's own wiring alone
+# The top level's straps are taken without the leaves under them, so each strap's
+# capacitance counts once, to the substrate, and the leaves' netlists keep their own.
+load firdac
+foreach instance {xcore xline xclock xload} {
+    select cell $instance
+    delete
+}
+extract_flat firdac firdac_wiring ../../$folder/firdac_wiring.spice
 quit -noprompt

@@ -127,5 +127,5 @@ close $channel
 puts "paths written to [file join [file dirname $output] $paths], mcon $mcon_ohm Ohm and via1 $via1_ohm Ohm each"
 
 # Write the layout
-gds write [file tail $output]
+write_layout $output
 quit -noprompt

@@ -1,4 +1,4 @@
-# Merge of the extracted core
+# Merge of a flat extraction
 
 namespace eval merge {
     # mirror unit finger
@@ -7,12 +7,25 @@ namespace eval merge {
     variable unit_length 20
     variable unit_name mirror_unit
 
-    # devices that the core may hold
+    # devices that a cell may hold, with their parameters in Magic's order
     variable models {
-        sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt
-        sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8_lvt
+        sky130_fd_pr__nfet_01v8        {transistor {w l ad as pd ps}}
+        sky130_fd_pr__nfet_01v8_lvt    {transistor {w l ad as pd ps}}
+        sky130_fd_pr__pfet_01v8        {transistor {w l ad as pd ps}}
+        sky130_fd_pr__pfet_01v8_hvt    {transistor {w l ad as pd ps}}
+        sky130_fd_pr__pfet_01v8_lvt    {transistor {w l ad as pd ps}}
+        sky130_fd_pr__res_high_po_2p85 {resistor {l}}
+        sky130_fd_pr__res_high_po      {resistor {l w}}
+        sky130_fd_pr__diode_pw2nd_05v5 {diode {perim area}}
+        sky130_fd_pr__diode_pd2nw_05v5 {diode {perim area}}
     }
-    variable sizes {w l ad as pd ps}
+
+    # nodes of each kind
+    variable nodes {
+        transistor {drain gate source bulk}
+        resistor   {first second bulk}
+        diode      {anode cathode}
+    }
 }
 
 # Read a SPICE number with an optional scale suffix
@@ -50,7 +63,7 @@ proc merge::lines {text} {
 # Parse one device line into a dictionary
 proc merge::device {number words} {
     variable models
-    variable sizes
+    variable nodes
 
     # Take the model as the last word before the parameters
     set name [lindex $words 0]
@@ -62,15 +75,22 @@ proc merge::device {number words} {
     if {$first < 2} {
         error "device $name on line $number is garbled: it has no model"
     }
-    if {$model ni $models && ($first == 6 || [string match *__* $model])} {
-        error "device $name on line $number has the unknown model '$model'"
+    if {![dict exists $models $model]} {
+        if {$first == 6 || [string match *__* $model]} {
+            error "device $name on line $number has the unknown model '$model'"
+        }
+        error "device $name on line $number is garbled: its last word before the parameters, '$model', is no model"
     }
-    if {$first != 6 || $model ni $models} {
-        error "device $name on line $number is garbled: [expr {$first - 1}] nodes and model, expected 4 nodes and a model"
+    lassign [dict get $models $model] kind sizes
+    set ends [dict get $nodes $kind]
+    if {$first - 2 != [llength $ends]} {
+        error "device $name on line $number is garbled: [expr {$first - 2}] nodes and the model $model, which takes [llength $ends]"
     }
-    lassign $words name drain gate source bulk
-    set device [dict create name $name line $number model $model drain $drain gate $gate source $source bulk $bulk]
-    foreach word [lrange $words 6 end] {
+    set device [dict create name $name line $number model $model kind $kind]
+    foreach end $ends net [lrange $words 1 [llength $ends]] {
+        dict set device $end $net
+    }
+    foreach word [lrange $words $first end] {
         if {![regexp {^([a-zA-Z]+)=(.+)$} $word -> key value]} {
             error "device $name on line $number is garbled: '$word'"
         }
@@ -88,12 +108,24 @@ proc merge::device {number words} {
             error "device $name on line $number lacks '$key'"
         }
     }
+
+    # Take a diode's sizes from pm to um
+    # Magic writes a diode's area in pm2 and its perimeter in pm, but the kit's diode models read
+    # um2 and um. Taken as written, Magic's figures make a 0.25 fF antenna diode about 190 uF.
+    if {$kind eq "diode"} {
+        dict set device area [expr {[dict get $device area] * 1e-12}]
+        dict set device perim [expr {[dict get $device perim] * 1e-6}]
+        if {[dict get $device area] < 0.01 || [dict get $device perim] < 0.1} {
+            error "device $name on line $number is garbled: its area and perimeter are too small for\
+the pm2 and pm in which Magic writes them"
+        }
+    }
     return $device
 }
 
 # Parse the flat netlist into ports, devices, capacitors and kept lines
 proc merge::parse {text} {
-    set netlist [dict create name "" ports {} devices {} capacitors {} kept {}]
+    set netlist [dict create name "" ports {} devices {} resistors {} diodes {} capacitors {} kept {}]
     set state before
     set names [dict create]
     foreach entry [lines $text] {
@@ -147,7 +179,12 @@ proc merge::parse {text} {
         # Sort the element by its kind
         switch -glob -- $first {
             x* {
-                dict lappend netlist devices [device $number $words]
+                set device [device $number $words]
+                switch -- [dict get $device kind] {
+                    transistor {dict lappend netlist devices $device}
+                    resistor {dict lappend netlist resistors $device}
+                    diode {dict lappend netlist diodes $device}
+                }
             }
             c* {
                 if {[llength $words] != 4} {
@@ -180,10 +217,26 @@ proc merge::parse {text} {
     if {$state eq "inside"} {
         error "the .subckt of [dict get $netlist name] is not closed by .ends"
     }
-    if {[llength [dict get $netlist devices]] == 0} {
+    if {[llength [dict get $netlist devices]] + [llength [dict get $netlist resistors]]
+        + [llength [dict get $netlist diodes]] == 0} {
         error "the netlist of [dict get $netlist name] holds no devices"
     }
     return $netlist
+}
+
+# List the nets of the resistors and diodes
+proc merge::plain_nets {netlist} {
+    variable nodes
+    set nets {}
+    foreach {key kind} {resistors resistor diodes diode} {
+        set ends [dict get $nodes $kind]
+        foreach device [dict get $netlist $key] {
+            foreach end $ends {
+                lappend nets [dict get $device $end]
+            }
+        }
+    }
+    return $nets
 }
 
 # Take the cell's name and port order from its schematic
@@ -211,6 +264,12 @@ proc merge::ports {netlist schematic cell} {
         foreach end {drain gate source bulk} {
             dict set nets [dict get $device $end] 1
         }
+    }
+    foreach net [plain_nets $netlist] {
+        dict set nets $net 1
+    }
+    foreach entry [dict get $netlist kept] {
+        dict set nets [lindex $entry 0] 1
     }
     foreach capacitor [dict get $netlist capacitors] {
         dict set nets [lindex $capacitor 0] 1
@@ -272,6 +331,9 @@ proc merge::inner_nets {netlist fingers} {
     foreach entry [dict get $netlist kept] {
         dict set fixed [lindex $entry 0] 1
     }
+    foreach net [plain_nets $netlist] {
+        dict set fixed $net 1
+    }
     set ends [dict create]
     foreach device [dict get $netlist devices] {
         dict set fixed [dict get $device gate] 1
@@ -284,9 +346,17 @@ proc merge::inner_nets {netlist fingers} {
             dict set fixed [dict get $device source] 1
         }
     }
+
+    # Refuse a labelled inner net
+    # A bench may probe any labelled net, so only Magic's own names, which end in #, may vanish
+    # inside a unit.
     set inner [dict create]
     dict for {net names} $ends {
         if {![dict exists $fixed $net] && [llength $names] <= 2} {
+            if {[string index $net end] ne "#"} {
+                error "the labelled net $net touches nothing but the ends of the unit fingers\
+[describe $fingers $names], so it would vanish inside a unit where no bench could probe it"
+            }
             dict set inner $net $names
         }
     }
@@ -446,6 +516,38 @@ proc merge::fold {devices} {
     return $groups
 }
 
+# Fold identical parallel resistors or diodes
+# A resistor's two ends may go either way round, and a diode's anode and cathode may not.
+proc merge::fold_plain {devices} {
+    variable models
+    variable nodes
+    set groups [dict create]
+    foreach device $devices {
+        set model [dict get $device model]
+        lassign [dict get $models $model] kind sizes
+        set ends [lmap end [dict get $nodes $kind] {dict get $device $end}]
+        if {$kind eq "resistor"} {
+            lassign $ends first second bulk
+            set ends [list {*}[orient $first $second $bulk] $bulk]
+        }
+        set parameters [lmap key $sizes {string cat $key = [value [dict get $device $key]]}]
+        dict incr groups [list $model $ends $parameters]
+    }
+    return $groups
+}
+
+# Write the folded resistors or diodes
+proc merge::write_plain {groups prefix} {
+    set text ""
+    set k 0
+    foreach key [lsort -dictionary [dict keys $groups]] {
+        lassign $key model ends parameters
+        set count [dict get $groups $key]
+        append text "$prefix[incr k] [join $ends] $model [join $parameters] m=$count mult=$count\n"
+    }
+    return $text
+}
+
 # Write the unit subcircuit from the mean junctions of every unit
 proc merge::unit_subcircuit {units} {
     variable unit_model
@@ -504,6 +606,8 @@ proc merge::netlist {netlist} {
         }
     }
     set groups [fold $others]
+    set resistors [fold_plain [dict get $netlist resistors]]
+    set diodes [fold_plain [dict get $netlist diodes]]
 
     # Sum the capacitors on each pair of nets
     # A capacitor on an inner net is moved to its unit's source, because the two lower fingers
@@ -562,6 +666,8 @@ proc merge::netlist {netlist} {
         incr folded $count
         incr lines
     }
+    append text [write_plain $resistors xresistor] [write_plain $diodes xdiode]
+    incr lines [expr {[dict size $resistors] + [dict size $diodes]}]
     foreach entry [lsort -dictionary -index 1 [dict get $netlist kept]] {
         append text [lindex $entry 1] "\n"
         incr lines
@@ -580,7 +686,9 @@ proc merge::netlist {netlist} {
     append text ".ends $name\n"
 
     set counts [dict create units [llength $units] instances [dict size $instances] \
-                    devices $folded folds [dict size $groups] lines $lines \
+                    devices $folded folds [dict size $groups] \
+                    resistors [llength [dict get $netlist resistors]] resistor_lines [dict size $resistors] \
+                    diodes [llength [dict get $netlist diodes]] diode_lines [dict size $diodes] lines $lines \
                     capacitors [llength [dict get $netlist capacitors]] capacitor_lines $k \
                     total_in $total_in total_out $total_out moved $total_moved dropped $total_dropped]
     return [list $text $counts]
@@ -589,10 +697,13 @@ proc merge::netlist {netlist} {
 # Print the counts on one line
 proc merge::summary {counts} {
     set femto [dict map {key value} $counts {expr {$value * 1e15}}]
-    return [format "merged %d units into %d instances, %d devices into %d lines, %d capacitors into %d,\
+    return [format "merged %d units into %d instances, %d transistors into %d lines,\
+%d resistors into %d, %d diodes into %d, %d capacitors into %d,\
 %d lines in all, %.3f fF in and %.3f fF out (%.3f fF moved off inner nets, %.3f fF dropped)" \
                 [dict get $counts units] [dict get $counts instances] \
                 [dict get $counts devices] [dict get $counts folds] \
+                [dict get $counts resistors] [dict get $counts resistor_lines] \
+                [dict get $counts diodes] [dict get $counts diode_lines] \
                 [dict get $counts capacitors] [dict get $counts capacitor_lines] [dict get $counts lines] \
                 [dict get $femto total_in] [dict get $femto total_out] \
                 [dict get $femto moved] [dict get $femto dropped]]

@@ -3,11 +3,21 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout merge.tcl]
 set cases [file join $root tests cases merge]
+set macro_cases [file join $root tests cases merge_macro]
 set scratch [file join $root build tests merge]
 file delete -force $scratch
 file mkdir $scratch
 
 source [file join $root tests harness.tcl]
+
+# Find a small-macro case by the name of its test
+proc macro_case {name} {
+    regsub {^merge_macro_?} $name {} short
+    if {$short eq ""} {
+        set short macro
+    }
+    return [file join $::macro_cases $short.spice]
+}
 
 # Read a file as a list of lines
 proc read_lines {path} {
@@ -28,6 +38,43 @@ proc merge_case {name} {
     puts -nonewline $channel $merged
     close $channel
     return $counts
+}
+
+# Merge one macro case with the small schematic's ports and return its counts
+proc merge_macro {name} {
+    global macro_cases scratch
+    set channel [open [macro_case $name] r]
+    set text [read $channel]
+    close $channel
+    set netlist [merge::ports [merge::parse $text] [merge::slurp [macro_case merge_macro_schematic] schematic] small_macro]
+    lassign [merge::netlist $netlist] merged counts
+    set channel [open [file join $scratch $name.spice] w]
+    puts -nonewline $channel $merged
+    close $channel
+    return $counts
+}
+
+# List the nets of a flat or merged netlist
+proc nets_of {path} {
+    set nets [dict create]
+    foreach line [read_lines $path] {
+        set words [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            x* {
+                foreach word [lrange $words 1 end] {
+                    if {[string match *__* $word] || $word eq "mirror_unit"} {
+                        break
+                    }
+                    dict set nets $word 1
+                }
+            }
+            c* {
+                dict set nets [lindex $words 1] 1
+                dict set nets [lindex $words 2] 1
+            }
+        }
+    }
+    return [dict keys $nets]
 }
 
 # Sum the capacitors of a merged file in fF
@@ -97,6 +144,63 @@ set expected_errors {
     missing_ends        "is not closed by .ends"
     no_devices          "holds no devices"
     empty               "holds no .subckt"
+}
+
+# Lines expected from the small macro
+set macro_lines {
+    ".subckt mirror_unit d g s b count=1"
+    "xa d g inner1 b sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.175 as=0.3 pd=1.61667 ps=1.7 mult={count}"
+    "xb inner1 g inner2 b sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.3 as=0.3 pd=1.7 ps=1.7 mult={count}"
+    "xc inner2 g s b sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.3 as=0.15 pd=1.7 ps=1.6 mult={count}"
+    ".ends mirror_unit"
+    ".subckt small_macro clk din iref outp outn vdd vss"
+    "xunit1 iref iref vss vss mirror_unit m=1 count=1"
+    "xunit2 xcore.drain1 iref vss vss mirror_unit m=2 count=2"
+    "xunit3 xcore.drain2 iref vss vss mirror_unit m=3 count=3"
+    "xdevice1 a_32270_102284# clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1"
+    "xdevice2 din xclock.ph1 xline.x1.n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1"
+    "xdevice3 outn xline.tap1 xcore.drain1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=1 mult=1"
+    "xdevice4 outn xline.tap2 xcore.drain2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=1 mult=1"
+    "xdevice5 outp xline.tapb1 xcore.drain1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=1 mult=1"
+    "xdevice6 outp xline.tapb2 xcore.drain2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=1 mult=1"
+    "xdevice7 xclock.ph1 a_32270_102284# vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1"
+    "xdevice8 xline.tap1 xline.x1.q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 m=2 mult=2"
+    "xdevice9 xline.x1.q xline.x1.n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1"
+    "xdevice10 a_32270_102284# clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 mult=1"
+    "xdevice11 xclock.ph1 a_32270_102284# vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 mult=1"
+    "xdevice12 xline.tap1 xline.x1.q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.29 ps=6.58 m=2 mult=2"
+    "xdevice13 xline.x1.q xline.x1.n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 mult=1"
+    "xresistor1 iref vss vss sky130_fd_pr__res_high_po l=8.2 w=1 m=1 mult=1"
+    "xresistor2 outn vdd vss sky130_fd_pr__res_high_po_2p85 l=16.07 m=1 mult=1"
+    "xresistor3 outp vdd vss sky130_fd_pr__res_high_po_2p85 l=16.07 m=1 mult=1"
+    "xresistor4 vss vss vss sky130_fd_pr__res_high_po_2p85 l=16.07 m=2 mult=2"
+    "xdiode1 clk vdd sky130_fd_pr__diode_pd2nw_05v5 perim=1.8 area=0.2025 m=1 mult=1"
+    "xdiode2 vss clk sky130_fd_pr__diode_pw2nd_05v5 perim=1.8 area=0.2025 m=1 mult=1"
+    "xdiode3 vss din sky130_fd_pr__diode_pw2nd_05v5 perim=1.8 area=0.2025 m=2 mult=2"
+    "c1 a_32270_102284# vss 2.1e-16"
+    "c2 clk vss 1.2e-15"
+    "c3 din vss 8e-16"
+    "c4 iref vss 2.0005e-14"
+    "c5 outn outp 4.9977e-16"
+    "c6 outn vss 1.41558e-15"
+    "c7 outp vss 1.41558e-15"
+    "c8 vdd vss 2.90712e-15"
+    "c9 vss xcore.drain1 5.002e-15"
+    "c10 vss xcore.drain2 6.25e-15"
+    "c11 vss xline.tap1 2.5e-14"
+    "c12 vss xline.x1.n1 3.5e-16"
+    "c13 xline.x1.n1 xline.x1.q 1.2e-16"
+    ".ends small_macro"
+}
+
+# Macro inputs that must fail, with the reason the message must give
+set macro_errors {
+    merge_macro_finger_missing   "fingers X2 (line 6) form an incomplete unit: 1 in series"
+    merge_macro_garbled_resistor "device X20 on line 24 is garbled: 2 nodes and the model sky130_fd_pr__res_high_po_2p85, which takes 3"
+    merge_macro_resistor_width   "device X41 on line 45 lacks 'w'"
+    merge_macro_garbled_diode    "device X24 on line 28 has an unexpected parameter 'pj'"
+    merge_macro_diode_microns    "device X4 on line 8 is garbled: its area and perimeter are too small"
+    merge_macro_labelled_inner   "the labelled net xcore.tail2 touches nothing but the ends of the unit fingers X23 (line 27), X31 (line 35)"
 }
 
 # Check the known answer line by line
@@ -195,12 +299,87 @@ expect_error ports_twice {merge::run $flat_case $flat_output [file join $cases s
 expect_error ports_no_schematic {merge::run $flat_case $flat_output [file join $cases no_such.spice] two_taps} \
     "cannot read the schematic"
 
+# Check the small macro's known answer line by line
+puts "known small-macro answer"
+set macro [merge_macro merge_macro]
+set macro_output [file join $scratch merge_macro.spice]
+set merged [lsearch -all -inline -not -regexp [read_lines $macro_output] {^(\*|$)}]
+report [expr {[llength $merged] == [llength $macro_lines]}] macro_lines \
+    "[llength $merged] lines, expected [llength $macro_lines]"
+set wrong 0
+foreach line $merged expected $macro_lines {
+    if {$line ne $expected} {
+        incr wrong
+        report 0 macro_line "gave '$line', expected '$expected'"
+    }
+}
+report [expr {$wrong == 0}] macro_text "$wrong lines differ from the worked answer"
+foreach {key value} {units 6 instances 3 devices 15 folds 13 resistors 5 resistor_lines 4
+                     diodes 4 diode_lines 3 capacitors 19 capacitor_lines 13 lines 36} {
+    report [expr {[dict get $macro $key] == $value}] macro_count_$key "[dict get $macro $key], expected $value"
+}
+expect macro_capacitance_in {femto $macro total_in} 65.18205 1e-6
+expect macro_capacitance_moved {femto $macro moved} 0.014 1e-6
+expect macro_capacitance_dropped {femto $macro dropped} 0.007 1e-6
+expect macro_capacitance_out {femto $macro total_out} 65.17505 1e-6
+expect macro_capacitance_written {capacitance $macro_output} 65.17505 1e-6
+
+# Keep every labelled net and lose only the units' inner nets
+puts "labelled nets kept"
+set before [nets_of [macro_case merge_macro]]
+set after [nets_of $macro_output]
+set lost {}
+foreach net $before {
+    if {$net ni $after} {
+        lappend lost $net
+    }
+}
+set labelled [lsearch -all -inline -not -glob $lost *#]
+report [expr {[llength $labelled] == 0}] macro_labelled_kept "lost the labelled nets '$labelled'"
+report [expr {[llength $lost] == 12}] macro_inner_lost "[llength $lost] nets gone, expected the 12 inner nets of 6 units"
+report [expr {[llength [lsearch -all -inline -not -glob $lost xcore.a_*#]] == 0}] macro_inner_names "gone: [lsort $lost]"
+
+# Keep a unit's end that also meets a resistor or a diode
+puts "unit ends on resistors and diodes"
+set channel [open [macro_case merge_macro_resistor_drain] r]
+set text [read $channel]
+close $channel
+if {[catch {merge::netlist [merge::parse $text]} result]} {
+    report 0 resistor_drain "raised '$result'"
+} else {
+    set lines [split [lindex $result 0] \n]
+    foreach expected {
+        "xunit1 a_40_20# iref iref vss mirror_unit m=1 count=1"
+        "xunit2 xload.bias iref vss vss mirror_unit m=1 count=1"
+        "xresistor1 vdd xload.bias vss sky130_fd_pr__res_high_po_2p85 l=16.07 m=1 mult=1"
+        "xdiode1 a_40_20# vss sky130_fd_pr__diode_pd2nw_05v5 perim=1.8 area=0.2025 m=1 mult=1"
+    } {
+        report [expr {$expected in $lines}] resistor_drain_line "'$expected'"
+    }
+}
+
+# Reorder the lines, swap ends and parameters
+puts "same macro answer from reordered lines"
+if {[catch {merge_macro merge_macro_reordered} result]} {
+    report 0 macro_reordered "raised '$result'"
+} else {
+    report [expr {[read_lines [file join $scratch merge_macro_reordered.spice]] eq [read_lines $macro_output]}] \
+        macro_reordered "same text as merge_macro"
+}
+
+# Check the macro failures
+puts "macro inputs that must fail"
+foreach {name reason} $macro_errors {
+    expect_error $name [list merge_macro $name] $reason
+}
+
 # Run the command itself once each way
 puts "command"
 set script [file join $root layout merge.tcl]
 set output [file join $scratch command.spice]
-expect_output command_two_taps "merged 12 units into 5 instances, 21 devices into 8 lines, 14 capacitors into 11,\
- 25 lines in all, 31.199 fF in and 31.199 fF out (0.014 fF moved off inner nets, 0.000 fF dropped)" \
+expect_output command_two_taps "merged 12 units into 5 instances, 21 transistors into 8 lines, 0 resistors into 0,\
+ 0 diodes into 0, 14 capacitors into 11, 25 lines in all, 31.199 fF in and 31.199 fF out\
+ (0.014 fF moved off inner nets, 0.000 fF dropped)" \
     $script [file join $cases two_taps.spice] $output
 report [expr {[read_lines $output] eq $reference}] command_text "same text as two_taps"
 expect_refusal command_finger_missing "incomplete unit" $script [file join $cases finger_missing.spice] $output
@@ -210,5 +389,16 @@ expect_refusal command_no_argument "usage" $script
 expect_refusal command_three_arguments "usage" $script $flat_case $output two_taps
 expect_output command_ports "merged 12 units into 5 instances*" \
     $script $flat_case $output [file join $cases two_taps_schematic.spice] two_taps
+
+# Run the command on the small macro
+set macro_schematic [macro_case merge_macro_schematic]
+expect_output command_macro "merged 6 units into 3 instances, 15 transistors into 13 lines, 5 resistors into 4,\
+ 4 diodes into 3, 19 capacitors into 13, 36 lines in all, 65.182 fF in and 65.175 fF out\
+ (0.014 fF moved off inner nets, 0.007 fF dropped)" \
+    $script [macro_case merge_macro] $output $macro_schematic small_macro
+report [expr {[read_lines $output] eq [read_lines $macro_output]}] command_macro_text "same text as merge_macro"
+expect_refusal command_labelled_inner "the labelled net xcore.tail2" \
+    $script [macro_case merge_macro_labelled_inner] $output $macro_schematic small_macro
+report [expr {![file exists $output]}] command_macro_no_output "no merged file after a failure"
 
 finish merge

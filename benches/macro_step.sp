@@ -1,0 +1,3 @@
+* Drawn macro step response
+.include benches/include/step.sp
+.end
