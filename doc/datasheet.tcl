@@ -189,6 +189,8 @@ proc datasheet::own_lines {rows values} {
         lassign [spread [dict get $values $name]] least typical greatest
         if {"schematic" in [lmap entry [dict get $values $name] {lindex $entry 3}]} {
             set netlist "schematic"
+        } elseif {[file tail [dict get $row file]] eq "macro.toml"} {
+            set netlist "whole extracted macro"
         } elseif {$bench eq "model"} {
             set netlist "model against extracted blocks"
         } else {

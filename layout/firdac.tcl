@@ -5,17 +5,19 @@ set output build/layout/firdac.gds
 
 # floorplan in um, the core at its own origin
 set edge -54.0
-set line_origin {31.5 -72.345}
-set clock_origin {-48.0 -67.405}
+set line_origin {31.5 -95.745}
+set clock_origin {-48.0 -90.805}
 set load_centre {-14.0 -3.6}
 set ring_width 0.5
 set ring_gap 1.0
 
-# tap channel under the core
-set track_pitch 0.6
-set near_bottom -37.0
-set far_bottom -24.4
+# tap channel under the core, a vss shield between every two tracks
+set track_pitch 1.2
+set shield_bottom -60.4
+set near_bottom -59.8
+set far_bottom -35.8
 set core_bottom -12.4
+set shield_bars {-0.25 253.25}
 set landing_offset 0.75
 set jog_offsets {1.2 -1.2 2.0 -2.0}
 set clearance 0.8
@@ -178,23 +180,18 @@ foreach net $nets {
 }
 
 # Order the tracks and check the channel
-# A strap that rises within reach of a later strap's landing keeps a track free between
-# them, so that the ends of their metal3 stay 0.3 um apart.
+# A strap that rises within reach of another's landing must keep its track below that
+# strap's, with their metal3 ends 0.3 um apart.
 proc conflicts {low high} {
     expr {abs([dict get $::straps $low rise] - [dict get $::straps $high landing]) < $::clearance}
 }
-foreach group {0 1} bottom [list $near_bottom $far_bottom] top [list $far_bottom $core_bottom] {
+foreach group {0 1} bottom [list $near_bottom $far_bottom] top [list $far_bottom [expr {$core_bottom + $track_pitch / 2}]] {
     set members [lsort -real -command {apply {{a b} {
         expr {[dict get $::straps $a pad] < [dict get $::straps $b pad] ? -1 : 1}
     }}} [lmap net $nets {expr {[dict get $straps $net far] == $group ? $net : [continue]}}]]
     set y $bottom
-    set previous ""
     foreach net $members {
-        if {$previous ne "" && [conflicts $previous $net]} {
-            set y [expr {$y + $track_pitch}]
-        }
         dict set straps $net track $y
-        set previous $net
         set y [expr {$y + $track_pitch}]
     }
     if {$y - $track_pitch > $top - $track_pitch + 1e-6} {
@@ -244,6 +241,18 @@ foreach net $nets {
         label_on $net $jog [expr {min($pad, $landing)}] [expr {$track - 0.15}] \
             [expr {max($pad, $landing)}] [expr {$track + 0.15}]
     }
+}
+
+# Shield the tracks from each other
+# Adjacent tap tracks ran up to 100 um side by side and coupled 5 to 10 fF, which moved the
+# settled codes at ss_cold by up to 0.2 %FS. A vss line between every two tracks takes that
+# coupling to ground, and two metal1 bars join the shields to the substrate ring.
+lassign $shield_bars bar_left bar_right
+set shield_top [expr {$far_bottom + [llength $nets] / 2 * $track_pitch - $track_pitch / 2}]
+for {set y $shield_bottom} {$y < $shield_top + 1e-6} {set y [expr {$y + $track_pitch}]} {
+    horizontal metal2 $y $bar_left $bar_right 0.3
+    via12 $bar_left $y
+    via12 $bar_right $y
 }
 
 # Draw the phase lines from the clock generator into the line
@@ -296,6 +305,11 @@ tie_run [expr {$ring_left - $w}] [expr {$ring_bottom - $w}] [expr {$ring_right +
 tie_run [expr {$ring_left - $w}] $ring_top [expr {$ring_right + $w}] [expr {$ring_top + $w}]
 tie_run [expr {$ring_left - $w}] $ring_bottom $ring_left $ring_top
 tie_run $ring_right $ring_bottom [expr {$ring_right + $w}] $ring_top
+
+# Drop the shields' bars onto the ring
+foreach x $shield_bars {
+    vertical metal1 $x $ring_top [expr {$shield_top + 0.15}] 0.5
+}
 
 # Join the digital blocks' vss to the ring
 lassign [port_of delay_line vss] x1 y1 x2 y2
@@ -382,7 +396,7 @@ for {set bit 0} {$bit < 7} {incr bit} {
 }
 
 # Bring din round the clock generator on metal4
-set din_y -68.6
+set din_y [expr {[lindex $clock_origin 1] - 1.195}]
 lassign [centre_of delay_line din] x y
 set din_x [expr {$x + 0.3}]
 stack $din_x $y 2 4

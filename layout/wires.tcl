@@ -1,22 +1,11 @@
 # Top-level wire capacitance of the macro
 
+source [file join [file dirname [file normalize [info script]]] merge.tcl]
+
 namespace eval wires {
     variable cell firdac
     variable instance xdut
     variable ground vss
-}
-
-# Read a capacitance with its scale suffix, in farads
-proc wires::farads {text where} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {![regexp -nocase {^([-+]?[0-9]+[.]?[0-9]*(?:e[-+]?[0-9]+)?)([fpnum]?)$} $text -> mantissa suffix]} {
-        error "$where has a value that is not a capacitance: '$text'"
-    }
-    set value [expr {double($mantissa)}]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return $value
 }
 
 # Take the nets of the cell's schematic, its ports first
@@ -58,7 +47,6 @@ proc wires::nets {schematic} {
 # Sum the wiring's capacitors by the pair of nets they join
 proc wires::collect {extraction nets} {
     variable cell
-    variable ground
     set pairs [dict create]
     set inside 0
     set found 0
@@ -89,7 +77,7 @@ proc wires::collect {extraction nets} {
             error "line $number is a garbled capacitor: '[string trim $line]'"
         }
         lassign $words name a b text
-        set value [farads $text "capacitor $name on line $number"]
+        set value [merge::number $text "capacitor $name on line $number"]
         if {$value < 0} {
             error "capacitor $name on line $number is negative"
         }

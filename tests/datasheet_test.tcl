@@ -69,6 +69,10 @@ set same [cells [table_line $table "Same row name in another configuration"]]
 report [expr {[lrange $same 1 3] eq {0.25 {} 0.25}}] extra_same_name "second configuration's row gave [lrange $same 1 3]"
 set gap [cells [table_line $table "Gap while mute is released"]]
 report [expr {[lrange $gap 1 3] eq {0.829 {} 0.853}}] extra_spread "gave [lrange $gap 1 3]"
+set macro [datasheet::rows [list [file join $cases macro.toml]]]
+set table [datasheet::table $rows [datasheet::values [file join $cases values.csv]] $macro [datasheet::values [file join $cases values_macro.csv]]]
+set step [cells [table_line $table "Step response of the whole drawn macro"]]
+report [expr {[lrange $step 1 3] eq {0.0008 0.0012 0.0044} && [lindex $step 6] eq "whole extracted macro"}] macro_netlist "gave [lrange $step 1 6]"
 expect_error extra_without_values {datasheet::table $rows [datasheet::values [file join $cases values.csv]] $extra} "rows without their values"
 
 # Replace only the block between the markers

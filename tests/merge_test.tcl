@@ -10,6 +10,21 @@ file mkdir $scratch
 
 source [file join $root tests harness.tcl]
 
+# Compare a merged file with its worked answer line by line
+proc compare_lines {name path expected_lines} {
+    set merged [lsearch -all -inline -not -regexp [read_lines $path] {^(\*|$)}]
+    report [expr {[llength $merged] == [llength $expected_lines]}] ${name}_lines \
+        "[llength $merged] lines, expected [llength $expected_lines]"
+    set wrong 0
+    foreach line $merged expected $expected_lines {
+        if {$line ne $expected} {
+            incr wrong
+            report 0 ${name}_line "gave '$line', expected '$expected'"
+        }
+    }
+    report [expr {$wrong == 0}] ${name}_text "$wrong lines differ from the worked answer"
+}
+
 # Find a small-macro case by the name of its test
 proc macro_case {name} {
     regsub {^merge_macro_?} $name {} short
@@ -206,17 +221,7 @@ set macro_errors {
 # Check the known answer line by line
 puts "known two-tap answer"
 set counts [merge_case two_taps]
-set merged [lsearch -all -inline -not -regexp [read_lines [file join $scratch two_taps.spice]] {^(\*|$)}]
-report [expr {[llength $merged] == [llength $expected_lines]}] two_taps_lines \
-    "[llength $merged] lines, expected [llength $expected_lines]"
-set wrong 0
-foreach line $merged expected $expected_lines {
-    if {$line ne $expected} {
-        incr wrong
-        report 0 two_taps_line "gave '$line', expected '$expected'"
-    }
-}
-report [expr {$wrong == 0}] two_taps_text "$wrong lines differ from the worked answer"
+compare_lines two_taps [file join $scratch two_taps.spice] $expected_lines
 foreach {key value} {units 12 instances 5 devices 21 folds 8 capacitors 14 capacitor_lines 11 lines 25} {
     report [expr {[dict get $counts $key] == $value}] two_taps_count_$key "[dict get $counts $key], expected $value"
 }
@@ -303,17 +308,7 @@ expect_error ports_no_schematic {merge::run $flat_case $flat_output [file join $
 puts "known small-macro answer"
 set macro [merge_macro merge_macro]
 set macro_output [file join $scratch merge_macro.spice]
-set merged [lsearch -all -inline -not -regexp [read_lines $macro_output] {^(\*|$)}]
-report [expr {[llength $merged] == [llength $macro_lines]}] macro_lines \
-    "[llength $merged] lines, expected [llength $macro_lines]"
-set wrong 0
-foreach line $merged expected $macro_lines {
-    if {$line ne $expected} {
-        incr wrong
-        report 0 macro_line "gave '$line', expected '$expected'"
-    }
-}
-report [expr {$wrong == 0}] macro_text "$wrong lines differ from the worked answer"
+compare_lines macro $macro_output $macro_lines
 foreach {key value} {units 6 instances 3 devices 15 folds 13 resistors 5 resistor_lines 4
                      diodes 4 diode_lines 3 capacitors 19 capacitor_lines 13 lines 36} {
     report [expr {[dict get $macro $key] == $value}] macro_count_$key "[dict get $macro $key], expected $value"

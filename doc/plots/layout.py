@@ -3,7 +3,8 @@
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
+
+import picture as render
 
 # Draw these layers, bottom first, with their colours and fill patterns
 LAYERS = [
@@ -17,6 +18,7 @@ LAYERS = [
     ((70, 20), 0x30c0c0, 0, "metal3"),
     ((200, 0), 0x000000, 0, "caption"),
 ]
+
 
 # Enlarge a smaller block until it stands at least this part of the first one's height, or
 # until it would grow wider than the first one
@@ -82,33 +84,10 @@ def main(arguments):
         box.right = max(box.right, left + 0.8 * text_size * len(words))
     box.bottom = min(box.bottom, -0.08 * first_height - text_size)
 
-    # Load it into a view without a window
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    view.set_config("default-text-size", str(text_size))
-    view.set_config("apply-text-trans", "false")
-    view.set_config("text-font", "0")
-    index = view.show_layout(layout, False)
-    view.active_cellview().cell = picture
-    view.max_hier()
-    for (layer, datatype), colour, pattern, name in LAYERS:
-        properties = lay.LayerPropertiesNode()
-        properties.source = f"{layer}/{datatype}@{index + 1}"
-        properties.text_color = 0x000000
-        properties.fill_color = colour
-        properties.frame_color = colour
-        properties.dither_pattern = pattern
-        properties.name = name
-        view.insert_layer(view.end_layers(), properties)
-    frame = box.enlarged(0.05 * box.width(), 0.06 * box.height())
-    view.zoom_box(frame)
-
     # Save the picture, labelled with its generator
+    frame = box.enlarged(0.05 * box.width(), 0.06 * box.height())
     height = 900
-    width = int(height * frame.width() / frame.height()) + 1
-    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+    width = render.save(layout, picture, frame, text_size, png, height, LAYERS)
     print(f"layout.py wrote {png} ({width} x {height} pixels) from {' and '.join(sources)}")
 
 

@@ -4,7 +4,8 @@ import re
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
+
+import picture as render
 
 # Draw these layers, bottom first, with their colours and fill patterns
 LAYERS = [
@@ -105,36 +106,13 @@ def main(arguments):
     source = f"drawn by doc/plots/macro.py from {gds} and {lef}"
     top.shapes(caption).insert(db.DText(source, label_x, box.bottom - 4.1 * text_size))
 
-    # Load it into a view without a window
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    view.set_config("default-text-size", str(text_size))
-    view.set_config("apply-text-trans", "false")
-    view.set_config("text-font", "0")
-    index = view.show_layout(layout, False)
-    view.active_cellview().cell = top
-    view.max_hier()
-    for (layer, datatype), colour, pattern, name in LAYERS:
-        properties = lay.LayerPropertiesNode()
-        properties.source = f"{layer}/{datatype}@{index + 1}"
-        properties.text_color = 0x000000
-        properties.fill_color = colour
-        properties.frame_color = colour
-        properties.dither_pattern = pattern
-        properties.name = name
-        view.insert_layer(view.end_layers(), properties)
+    # Save the picture
     # Texts take no room in a cell's box, so the frame is widened to the longest caption
     # at an estimated character width.
     right = max(box.right, label_x + 0.6 * text_size * len(source))
     frame = db.DBox(label_x, box.bottom - 4.7 * text_size, right, box.top).enlarged(0.03 * box.width(), 0.02 * box.height())
-    view.zoom_box(frame)
-
-    # Save the picture
     height = 1100
-    width = int(height * frame.width() / frame.height()) + 1
-    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+    width = render.save(layout, top, frame, text_size, png, height, LAYERS)
     print(f"macro.py wrote {png} ({width} x {height} pixels) from {gds} and {lef}")
 
 

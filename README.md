@@ -108,11 +108,11 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the core, the loads, the delay line and the clock generator into build/layout/ with layout/dac_core.tcl, load.tcl, delay_line.tcl and clock_gen.tcl |
-| `make extract` | extracts the drawn core flat with Magic (layout/extract.tcl) and merges its fingers into build/merged/dac_core.spice with layout/merge.tcl, which takes the port order from the schematic, and extracts the drawn delay line into build/extracted/delay_line.spice with `signoff extract` for the clock generator's configuration |
+| `make layout` | draws the core, the loads, the delay line and the clock generator into build/layout/ with layout/dac_core.tcl, load.tcl, delay_line.tcl and clock_gen.tcl, then assembles the macro with layout/firdac.tcl, which writes build/layout/firdac.gds and its LEF abstract view build/layout/firdac.lef |
+| `make extract` | extracts the drawn core and the assembled macro flat with Magic (layout/extract.tcl) and merges their fingers into build/merged/dac_core.spice and build/merged/firdac.spice with layout/merge.tcl, which takes the port order from the schematic, writes the top level's wire capacitance into build/extracted/firdac_wires.spice with layout/wires.tcl from the extraction of the macro's top-level paint alone, and extracts the drawn delay line into build/extracted/delay_line.spice with `signoff extract` for the clock generator's configuration |
 | `make plots` | runs the typical benches, and the trim sweep and noise at the three corners, on the extracted core, and draws doc/plots/step.png, codes.png, trim.png and noise.png with gnuplot |
 | `make records` | runs the long records on the model and writes doc/records.md, outside CI |
-| `make layout-plot` | draws doc/plots/layout.png from the four GDS files with KLayout's Python module (`$PYTHON_EXE`) |
+| `make layout-plot` | draws doc/plots/layout.png from the four leaves' GDS files and doc/plots/macro.png, the assembled macro with its pins, from its GDS and LEF, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make -j2 crossings` | runs the short benches at the crossed corners of benches/crossings.toml in two `signoff sim` calls, outside CI |
 
 The PNGs in the repository were drawn by these targets.
@@ -146,11 +146,11 @@ zeros -0.3995
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block: clock_gen, delay_stage, delay_line, dac_core, load and the top level firdac |
-| layout/ | the Magic scripts that draw dac_core, load, delay_line and clock_gen with their shared drawing procedures, and the merge of the core's extracted netlist |
+| layout/ | the Magic scripts that draw dac_core, load, delay_line and clock_gen and assemble firdac, with their shared drawing procedures, the extraction script, the merge of an extracted netlist into units and folded devices, and the writer of the top level's wire capacitance |
 | models/ | the real-number SystemVerilog model of the macro |
 | benches/ | ngspice decks, the trim, codes and model command benches with the whole-macro runs that the last two share (macro_runs.tcl), the model's testbench, the Tcl figure scripts in benches/post/, the generator of the release bench's mute schedule, and the crossed corners |
-| signoff/ | the macro's configuration with the copy of the locked limits, the configurations of the four drawn blocks, and the pending list |
+| signoff/ | the macro's configuration with the copy of the locked limits, the configurations of the four drawn blocks and of the assembled macro (macro.toml), and the pending list |
 | trim/ | the production trim procedure |
-| tests/ | tests of the trim procedure, the figure scripts, the shared whole-macro runs, the merge, the model and the datasheet tables, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| tests/ | tests of the trim procedure, the figure scripts, the shared whole-macro runs, the merge, the wire capacitance file, the model and the datasheet tables, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/ | the machine check that the make targets run first |
 | doc/ | the datasheet, the records on the model, the design review, the design notes and the plots with their generators |

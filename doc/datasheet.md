@@ -184,8 +184,32 @@ Every name must appear once and every value must be positive, or the model stops
 
 The model gives the settled levels only. It has no output pole, no noise, no supply or temperature dependence of its own and no power-up settling of the reference, so use it for the filter's response, spectra, trim and system-level checks, and not for timing or noise.
 
+## Placing the macro
+
+![The assembled macro with its pins](plots/macro.png)
+
+The macro is one hard block, 409.9 um by 718.2 um (0.2944 mm2), drawn by `make layout` into build/layout/firdac.gds, and its abstract view is build/layout/firdac.lef, which Magic writes from the same layout (CLASS BLOCK, no site). Every pin is a rectangle on the left edge, so you place the macro with that edge towards the DSP and the output stage. The LEF covers li1 and metal1 to metal4 with one obstruction each, apart from the pins. Metal5 is left free, so your router may cross the macro there. Cross it with supply straps or static nets only, because the core's tail drains and the reference's gate line lie below.
+
+| Pin | Layer | Edge | From the bottom edge (um) | Gate area (um2) | Diffusion area (um2) |
+|---|---|---|---|---|---|
+| din | met4 | left | 6.27 to 6.67 | 0.2025 | 0.4461 |
+| clk | met2 | left | 10.72 to 11.00 | 0.8955 | 0.2025 |
+| mute | met2 | left | 11.18 to 11.46 | 0.2025 | 0.4461 |
+| vss | met3 | left | 74.47 to 76.47 | 0.252 | 4295.8 |
+| vdd | met3 | left | 80.47 to 82.47 | 0.126 | 266.3 |
+| outp | met3 | left | 91.97 to 92.37 | | 33.13 |
+| outn | met3 | left | 95.22 to 95.62 | | 33.13 |
+| iref | met3 | left | 118.27 to 118.67 | 3265.8 | 375.6 |
+| trim0 to trim6 | met2 | left | 340.16 to 340.44 for trim0, then every 14.0 um up to trim6 | 0.3915 each | 0.2025 each |
+
+The positions and areas are those of build/layout/firdac.lef as `make layout` wrote it for the CI run of the table above. Every input that reaches a gate (clk, din, mute and the trim bits) has the kit's diode_pw2nd_05v5 of 0.2025 um2 at its pin, and the LEF gives each pin's gate and diffusion area for your router's antenna check. Magic counts each diode in both figures, so din and mute, which reach only the diffusion of a transmission gate besides their diode, show 0.2025 um2 of gate area. The sign-off runs no antenna rules on the macro.
+
+vdd and vss are each one pin. Inside the macro, the core, the loads and the digital blocks (the delay line and the clock generator) are fed from each pin on straps of their own, so that the line's switching current does not flow in the core's ground, and a substrate tap ring on vss surrounds the delay line and the clock generator. No simulation here models the substrate or the resistance of the straps, so the ring and the separate straps are drawn but not simulated. Connect both pins with short, wide straps. The outputs should see no more than the 2 pF of the operating conditions.
+
 ## Layout
 
 ![Layout of the drawn blocks](plots/layout.png)
 
-The drawn core dac_core is 404.7 um by 631.3 um (0.2555 mm2). Nine rows of 427 unit places hold a dummy row, three tail rows, the trim row, three tail rows and a dummy row, with every tap and the reference placed in common centroid about the array centre. The 20 switch pairs sit below the array in two banks of ten, and the trim switches and inverters at the left. The loads are drawn as four res_high_po_2p85 of l = 16.07 um side by side, a dummy at each end, in the same orientation inside a substrate guard ring, 14.4 um by 22.6 um. Both vdd heads are joined by a metal1 strap at the heads, and outp and outn leave their heads on metal2, with 48 contacts and vias in each unshared path (0.48 Ohm a load, counted by layout/load.tcl), so that the trim window of about 3.4 Ohm keeps its reach. The delay line is 231.0 um by 34.6 um, two rows of ten stages in the order of the core's two switch banks, with the phase and mute lines along each row and joined at the left end, where the clock generator sits. The clock generator is 74.5 um by 13.4 um, its phase 2 half a mirror image of its phase 1 half, so that both phases see the same wiring. The macro has no top-level layout or abstract view yet.
+The drawn core dac_core is 404.7 um by 631.3 um (0.2555 mm2). Nine rows of 427 unit places hold a dummy row, three tail rows, the trim row, three tail rows and a dummy row, with every tap and the reference placed in common centroid about the array centre. The 20 switch pairs sit below the array in two banks of ten, and the trim switches and inverters at the left. The loads are drawn as four res_high_po_2p85 of l = 16.07 um side by side, a dummy at each end, in the same orientation inside a substrate guard ring, 14.4 um by 22.6 um. Both vdd heads are joined by a metal1 strap at the heads, and outp and outn leave their heads on metal2, with 48 contacts and vias in each unshared path (0.48 Ohm a load, counted by layout/load.tcl), so that the trim window of about 3.4 Ohm keeps its reach. The delay line is 231.0 um by 34.6 um, two rows of ten stages in the order of the core's two switch banks, with the phase and mute lines along each row and joined at the left end, where the clock generator sits. The clock generator is 74.5 um by 13.4 um, its phase 2 half a mirror image of its phase 1 half, so that both phases see the same wiring.
+
+The top level (layout/firdac.tcl) places the loads in the corner below the trim block with their heads towards the switch banks' output joints, the delay line under the switch banks and the clock generator at the line's first stage. Taps 11 to 20 reach the lower switch bank on metal3 with a metal2 jog, and taps 1 to 10 reach the upper bank on metal4 with a metal2 jog in a channel of their own. The jog tracks stand 1.2 um apart with a vss shield between every two.

@@ -263,3 +263,21 @@ In the macro's benches, each run's wall time with the other runs beside it was: 
 A second clean-clone run in the same way, after the macro's benches were grouped again in their configuration and the plots redrawn, exited 0 in 25.0 min and 141 CPU-min, with 11.0 min in the macro's matches and 11.9 min in its benches, and gave the same tables.
 
 The critical path is the macro's two matches, 11.9 min in the first of these runs, and then its benches, which kept the 8 cores busy for most of their 10.6 min. On a host half as fast both would double, to about 48 min, so the CI time still has no room for such a host. The matches are signoff's and take the same time in every configuration that holds the drawn core, and the benches are CPU-bound.
+
+## Macro assembled
+
+layout/firdac.tcl places the four drawn leaves and draws the top level. The core keeps its own origin. The loads sit in the empty corner below the trim block, inside the core's bounding box, turned so that their heads face the output joints of the switch banks, and outp and outn are taken at the heads. The delay line lies under the switch banks with its upper row (taps 11 to 20) next to the lower bank (taps 11 to 20), and the clock generator sits at the line's first stage, level with it, so that the phase lines leave it on metal2 and enter the line at the height where the line runs them. A substrate tap ring surrounds the line and the generator. Every port is on the left edge. The macro is 409.9 um by 694.8 um (0.2848 mm2), against 0.3 mm2.
+
+**Tap straps.** The line's stages stand at 21.8 um while the switch pairs are as wide as their coefficients, so every strap jogs. Taps 11 to 20 leave the upper row on metal3, jog on metal2 in a channel next to the line and land on the lower bank. Taps 1 to 10 leave the lower row on metal4, past the upper row and the lower bank, jog on metal2 in a channel next to the core, and drop through a via stack onto the upper bank. Each strap lands 0.75 um beside its pair's metal3 drain strap, and in each channel the tracks go up in the order of the pads along the line. Three pairs of straps would cross in that order (a strap rising within 0.8 um of a later strap's landing), and the script checks every pair. One of them is adjacent in the order, and a free track between tap18 and tapb18 keeps their metal3 ends 0.3 um apart.
+
+**First DRC of the assembly.** The first `signoff run signoff/macro.toml` passed LVS and failed DRC with 28 errors in the kit's KLayout deck and 140 in Magic's rules, "min. m1 spacing 0.14 um", at the landings on the upper bank, two of metal3 spacing and one of metal4 width. A via1 is 0.26 um tall and the switch pairs' gate strips 0.23 um, and the via pads were centred on the strips, so they reached 0.015 um towards the switches' gate contacts. The pads now stand on the strip's edge away from its switch. Two near straps whose pad and landing lie less than 1 um apart (taps 13 and 18) had two metal3 verticals 0.6 um apart and now jog on metal3 as one shape, and din's metal4 corner is square. The second run passed DRC with no error in either deck.
+
+**Top-level wires.** A hierarchical extraction of the macro gives each level its own wires, but its top level also carries Magic's corrections for the paint it lays over the leaves, as negative capacitors of up to -48 pF on iref and -57 fF on the trim gates. The top level's straps are therefore extracted alone, from a copy of the macro with the leaves taken out (layout/extract.tcl), and layout/wires.tcl writes build/extracted/firdac_wires.spice, which only the benches on the leaves include. It gave 431 capacitors and 454.9 fF in all: 3.4 to 6.2 fF on a tap strap, 0.5 to 0.9 fF on a phase line between the generator and the line, and 3.3 and 3.4 fF on outp and outn, against the 25 fF and 50 fF that the schematic used to carry. The file takes each strap's capacitance to the substrate. The coupling of a strap to the leaves' wiring under it is not in the file and is in the macro's own row only.
+
+**Merged whole macro.** The merge is generalised to any cell and reads the loads' resistors and the antenna diodes (Magic writes a diode's area and perimeter in pm2 and pm, and the merge writes them in um2 and um). On the assembled macro it merged 2928 units into 28 instances, 4305 transistors into 448 lines, 4 resistors into 3 and 12,778 capacitors into 2629, 20,675.9 fF in and 20,586.6 fF out, in 2.3 s. Every labelled net is kept with its hierarchical name, such as xcore.drain1 and xline.x1.n1, so probes reach the same nodes as on the schematic.
+
+**The macro's configuration.** signoff/macro.toml holds firdac alone, with DRC, LVS of the whole macro against analog/firdac.spice and the schematics of the leaves, Magic's LEF to signoff's lef check, and the step response at tt, ss_cold and ff_hot on the merged extraction. Run alone on an idle machine (`signoff run signoff/macro.toml`, the second run), it passed in 18.8 min: DRC 43 s, LVS and the extraction's match 439 s side by side, the spec 546 s (the merged netlist's match, then the step at the three corners in 94 to 108 s each) and the planted fault 94 s. The step gave 0.0012 %FS at tt, 0.0044 at ss_cold and 0.0008 at ff_hot. The planted fault crosses the straps of taps 6 and 7, and LVS failed on it after `make layout` in 94 s.
+
+**Idle-channel noise.** At the static mid-scale pattern (taps 1 to 10 high) the reference's noise reaches both outputs alike and cancels. benches/idle_noise.sp gave 1.94 uV at tt, 2.07 uV at ss_cold and 1.85 uV at ff_hot, an SNR of 103.3, 102.7 and 103.7 dB against a 400 mV peak sine, beside the all-ones dynamic range of 95.5, 94.8 and 96.3 dB (`signoff sim signoff/firdac.toml idle_noise noise --corner tt,ss_cold,ff_hot`, on the extracted core and loads). The loads give 1.14 to 1.17 uV of the idle figure.
+
+**Antenna areas.** Magic's `lef write` gives each pin's ANTENNAGATEAREA and ANTENNADIFFAREA. It counts each antenna diode's 0.2025 um2 in both figures, so din and mute, which reach only the diffusion of a transmission gate and their diode, show 0.2025 um2 of gate area. signoff runs no antenna rules.
