@@ -20,16 +20,16 @@ The coefficients are the three-fold convolution of an 8-tap moving average with 
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every block is drawn, and every row simulates the core from its merged extraction (build/merged/dac_core.spice) and the loads, the delay line and the clock generator from Magic's extraction of their layouts. The wires between the blocks are still estimated capacitors in the top level (analog/firdac.spice), because the macro's top level is not drawn yet. The model row compares the real-number model, with its parameters from DC runs of the extracted core and loads at the same corner, with the nine settled codes of the whole macro. The mute rows hold the macro muted with the clock stopped low. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model. All five configurations ended that run with SIGNOFF PASS. The stretch row gates nothing and stays listed in signoff/pending.
+The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone of d765edb, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every row simulates the drawn leaves from their extractions, the core from its merged extraction (build/merged/dac_core.spice) and the loads, the delay line and the clock generator from Magic's extraction of their layouts. The top level is drawn too, and the wires between the leaves reach these rows as the capacitors of build/extracted/firdac_wires.spice, which `make extract` writes with layout/wires.tcl from Magic's extraction of the top level's own paint, with the leaves taken out. That file holds each strap's capacitance to ground and to the top-level wires beside it, but not its coupling to the leaves' wiring under it, which only the row on the whole extracted macro below carries. The model row compares the real-number model, with its parameters from DC runs of the extracted core and loads at the same corner, with the nine settled codes of the whole macro. The mute rows hold the macro muted with the clock stopped low. The idle-channel row is the design's own, the noise at a static mid-scale pattern, where the reference's noise cancels. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model. All six configurations ended that run with SIGNOFF PASS. The stretch row gates nothing and stays listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Step response, largest error against the running sum of the coefficients, typical | at most 0.5 | 0.0009 | %FS | tt | 0.0009 | 0.0009 | met |
+| Step response, largest error against the running sum of the coefficients, typical | at most 0.5 | 0.001 | %FS | tt | 0.001 | 0.001 | met |
 | Step response, largest error against the running sum of the coefficients | at most 0.5 | 0.0018 | %FS | ss_cold | 0.0008 | 0.0018 | met |
-| Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.0293 | %FS | tt | 0.0293 | 0.0293 | met |
-| Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.0359 | %FS | ss_cold | 0.0293 | 0.0359 | met |
-| Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 251.67 | uA | tt | 251.67 | 251.67 | met |
-| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -53.296 | dBFS | tt sample 13 | -55.536 | -53.296 | met |
+| Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.054 | %FS | tt | 0.054 | 0.054 | met |
+| Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.093 | %FS | ss_cold | 0.0358 | 0.093 | met |
+| Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 251.12 | uA | tt | 251.12 | 251.12 | met |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -52.897 | dBFS | tt sample 6 | -56.539 | -52.897 | met |
 | Sigma over mean of the smallest coefficient's tail current | at most 0.05 | 0.0015529 |  | tt, sigma/mean of 30 samples | 0.0015529 | 0.0015529 | met |
 | Full-scale swing after trim against 800 mV, 1.8 V, 25 C | at least -0.5, at most 0.5 | -0.1915 | % | ff_hot temp=25 vdd=1.8 | -0.1915 | 0.1297 | met |
 | Full-scale swing after trim against 800 mV, at the supply limits, 25 C | at least -1, at most 1 | -0.2653 | % | ff_hot temp=25 vdd=1.62 | -0.2653 | 0.195 | met |
@@ -38,7 +38,7 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in C
 | Trim range, half the span between codes 0 and 127 over its middle | at least 20 | 20.159 | % | ff_hot | 20.159 | 20.177 | met |
 | Largest full-scale change between adjacent trim codes | at most 0.4 | 0.39802 | % | ss_cold | 0.39771 | 0.39802 | met |
 | Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | at least 90 | 94.752 | dB | ss_cold | 94.752 | 96.299 | met |
-| Real-number model against the transistors, nine settled codes | at most 0.2 | 0.0404 | %FS | ss_cold | 0.0327 | 0.0404 | met |
+| Real-number model against the transistors, nine settled codes | at most 0.2 | 0.1082 | %FS | ss_cold | 0.036 | 0.1082 | met |
 | Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | at least 0.5, at most 3 | 0.7959 | ns | ff_hot | 0.7959 | 2.0968 | met |
 | Bits at taps 1 and 20 that differ from the delayed input | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Droop of a stored dynamic node over half a clock | at most 50 | 2.321 | mV | tt | 1.8575 | 2.321 | met |
@@ -48,8 +48,9 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in C
 | Lowest part, below 800 mV, that code 0 still trims | at least 20 | 20.148 | % | tt | 20.148 | 20.148 | met |
 | Highest part, above 800 mV, that code 127 still trims | at least 20 | 20.201 | % | tt | 20.201 | 20.201 | met |
 | Time from the reference's edge until the full scale stays within 0.1% of its final value | at most 60 | 43.932 | us | ff_hot | 42.685 | 43.932 | met |
-| Step from the settled 4/8 level to the muted output | at least -1, at most 1 | -0.1357 | mV | ss_cold | -0.1357 | -0.0047 | met |
-| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | at most 1 | 0.1414 | mV | ss_cold | 0.0048 | 0.1414 | met |
+| Idle-channel SNR, 20 Hz to 20 kHz, unweighted, static mid-scale pattern (taps 1 to 10 high), from .noise, not the specification's all-ones dynamic range | at least 90 | 102.7 | dB | ss_cold | 102.7 | 103.67 | met |
+| Step from the settled 4/8 level to the muted output | at least -1, at most 1 | 0.2041 | mV | tt | 0.045 | 0.2041 | met |
+| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | at most 1 | 0.2131 | mV | tt | 0.0473 | 0.2131 | met |
 | Supply current of the muted macro with the clock stopped low, vdd pin plus reference | at most 235 | 231.95 | uA | ff_hot | 227.29 | 231.95 | met |
 | Supply current of the muted macro with the clock and the reference stopped | at most 10 | 4.2493 | uA | ff_hot | 0.0062 | 4.2493 | met |
 
@@ -68,7 +69,7 @@ The drawn loads have a configuration of their own too, signoff/load.toml, with D
 |---|---|---|---|---|---|---|---|
 | Larger load at 100 uA with its unshared head paths, above 16.07 um of res_high_po_2p85 at the same corner | at least 0, at most 0.6 | 0.4813 | Ohm | tt | 0.4813 | 0.4813 | met |
 
-The two planted faults of the top level lie in analog/firdac.spice, outside every drawn block, so their benches run on the schematics at tt. Taps 2 and 3 crossed at the core's pins must make the step response miss step_typical. Tap 1 and its complement crossed there must make the model bench miss model_agreement, because the model reads its currents from the core and loads alone, where that slip is not. They are held in the loads' configuration because its own checks end in seconds, so their runs take cores that stand idle while netgen compares the core's netlists in the macro's run and the core's.
+The two planted faults of the top level's schematic lie in analog/firdac.spice, outside every drawn leaf, so their benches run on the schematics at tt. Taps 2 and 3 crossed at the core's pins must make the step response miss step_typical. Tap 1 and its complement crossed there must make the model bench miss model_agreement, because the model reads its currents from the core and loads alone, where that slip is not. They are held in the loads' configuration because its own checks end in seconds, so their runs take cores that stand idle while netgen compares the core's netlists in the macro's run and the core's.
 
 The drawn delay line has a configuration of its own, signoff/delay_line.toml, with DRC, LVS and extraction of delay_line and one row at tt, ss_cold and ff_hot, which runs the line alone with its four phases from 2 kOhm sources with 1 ns edges. The line is drawn as one leaf, so that its phase lines are extracted, and its stage stays a subcircuit of its schematic. In the same CI run it passed DRC, LVS and its planted fault, and gave this figure.
 
@@ -86,7 +87,13 @@ The drawn clock generator has a configuration of its own, signoff/clock_gen.toml
 | Conduction gap between the phases while mute is taken and released at every offset from the clock edges | at least 0.5, at most 3 | 0.7838 | ns | ff_hot | 0.7838 | 0.8354 | met |
 | Phase pulses that turn back before the far rail while mute is taken and released at every offset from the clock edges | at most 0 | 0 |  | ff_hot | 0 | 0 | met |
 
-The core is 404.7 um by 631.3 um (0.2555 mm2), the loads 14.4 um by 22.6 um, the delay line 231.0 um by 34.6 um and the clock generator 74.5 um by 13.4 um, all drawn in doc/plots/layout.png.
+The assembled macro has a configuration of its own, signoff/macro.toml, with firdac as its one cell. It runs DRC of the whole macro in the kit's KLayout deck and Magic's full rules, LVS against analog/firdac.spice, which holds instances only, and the schematics of the leaves, signoff's lef check of Magic's abstract view build/layout/firdac.lef, and one row at tt, ss_cold and ff_hot on the merged extraction of the whole macro (build/merged/firdac.spice), in which every top-level strap also couples to the leaves' wiring under it. Its planted fault crosses the straps of taps 6 and 7 in the layout script, and LVS must fail on it. In the same CI run it passed DRC with no error, LVS, the lef check and its planted fault, and gave this figure.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Step response of the whole drawn macro, largest error against the running sum of the coefficients | at most 0.5 | 0.0019 | %FS | ss_cold | 0.0008 | 0.0019 | met |
+
+The macro is 409.9 um by 718.2 um (0.2944 mm2), with every pin on its left edge, drawn in doc/plots/macro.png with its pin map, and doc/datasheet.md tells how to place it. The core is 404.7 um by 631.3 um (0.2555 mm2), the loads 14.4 um by 22.6 um, the delay line 231.0 um by 34.6 um and the clock generator 74.5 um by 13.4 um, all drawn in doc/plots/layout.png. The delay line and the clock generator sit inside a substrate tap ring on vss, and their vdd and vss straps reach the macro's pins apart from the core's and the loads', so that the line's switching current does not flow in the core's ground. No simulation here models the substrate or the straps' resistance, so the ring and the separate straps are drawn and not simulated. Every input that reaches a gate (clk, din, mute, trim0 to trim6) has the kit's antenna diode at its pin, and the LEF gives each pin's gate and diffusion area for the SoC's antenna check. signoff runs no antenna rules.
 
 ## Running it
 
@@ -98,7 +105,7 @@ Run the whole macro at typical (the core is drawn and extracted first, then the 
 make sim
 ```
 
-Run the tests of the project's own scripts, draw every block, extract the core and the delay line, then run `signoff run` on every configuration in `signoff/`, side by side (24 minutes on 8 cores in CI, see the design notes for the time of each step):
+Run the tests of the project's own scripts while every block is drawn, the macro assembled and the core, the macro and the delay line extracted, then run `signoff run` on every configuration in `signoff/`, side by side (27 minutes on 8 cores in CI, see the design notes for the time of each step):
 
 ```
 make test

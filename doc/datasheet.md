@@ -24,7 +24,7 @@ elltapfir is a hard-macro audio output DAC for the headset path of an SoC on SKY
 - 7-bit binary trim of the reference mirror over about ±20% in steps under 0.4%, set in production to within ±0.5% (trim rows in the table below)
 - Every mirror device is one identical long-channel unit (three 0.5/20 um fingers in series), so the mirror ratio and the trim law hold at every corner
 - Single supply of 1.62 V to 1.98 V, 0 C to 85 C, about 0.25 mA (supply current row in the table below)
-- Every block drawn (`make layout`), DRC- and LVS-clean in the same CI run as the table below, the core of 404.7 um by 631.3 um (0.2555 mm2) the largest
+- A hard macro of 409.9 um by 718.2 um (0.2944 mm2) with every pin on one edge and a LEF abstract view, drawn and assembled by `make layout`, DRC- and LVS-clean as a whole in the same CI run as the table below
 - Mute input that holds the line in a static state of zero output, so the clock and the reference may stop (mute rows in the table below)
 - Real-number SystemVerilog model with per-tap currents, the measured trim law and the mute input
 
@@ -56,19 +56,19 @@ The reference and the clock come from the SoC. The reference current charges the
 
 ## Electrical characteristics
 
-Every row below is a row of the specification or of the design's own, from the macro's sign-off configuration, and the last three from the clock generator's, which drives the drawn delay line alone, at three corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Min and Max are the least and greatest value over the corners, samples and supply or temperature points of the row. Typ is the value at tt, or the mean of its values at tt where there are several samples or both gap polarities, and stays empty for a row that tt gives at two supplies or two temperatures. The Netlist column tells where a figure comes from. "extracted blocks" means that every block is drawn and simulated from its extraction, the core from its merged extraction and the loads, the delay line and the clock generator from Magic's, and the model row compares the model with the whole macro on those blocks. The wires between the blocks are still estimated capacitors of the top level, because the macro's top level is not drawn yet.
+Every row below is a row of the specification or of the design's own, from the macro's sign-off configuration (signoff/firdac.toml), then three from the clock generator's, which drives the drawn delay line alone, and the last from the assembled macro's (signoff/macro.toml), at three corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Min and Max are the least and greatest value over the corners, samples and supply or temperature points of the row. Typ is the value at tt, or the mean of its values at tt where there are several samples or both gap polarities, and stays empty for a row that tt gives at two supplies or two temperatures. The Netlist column tells where a figure comes from. "extracted blocks" means that every block is drawn and simulated from its extraction, the core from its merged extraction and the loads, the delay line and the clock generator from Magic's, with the top level's wires between them as the capacitors that `make extract` takes from the top level's own paint, and the model row compares the model with the whole macro on those blocks. "whole extracted macro" means the merged extraction of the assembled macro, in which every top-level strap also couples to the blocks' wiring under it.
 
 <!-- electrical characteristics, written by doc/datasheet.tcl -->
-Figures from the `signoff run` of signoff/firdac.toml and, for the last three rows, of signoff/clock_gen.toml in CI's `make test` on a clean clone.
+Figures from the clean-clone CI run of d765edb (signoff run of signoff/firdac.toml, signoff/clock_gen.toml and signoff/macro.toml).
 
 | Parameter | Min | Typ | Max | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|
-| Step response, largest error against the running sum of the coefficients, typical | 0.0009 | 0.0009 | 0.0009 | %FS | at most 0.5 | extracted blocks |
-| Step response, largest error against the running sum of the coefficients | 0.0008 | 0.0009 | 0.0018 | %FS | at most 0.5 | extracted blocks |
-| Nine settled duty codes, largest distance from the endpoint line, typical | 0.0293 | 0.0293 | 0.0293 | %FS | at most 0.3 | extracted blocks |
-| Nine settled duty codes, largest distance from the endpoint line | 0.0293 | 0.0293 | 0.0359 | %FS | at most 0.3 | extracted blocks |
-| Total supply current, vdd pin plus reference, 50% duty pattern | 251.7 | 251.7 | 251.7 | uA | at most 500 | extracted blocks |
-| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | -55.54 | -54.11 | -53.3 | dBFS | at most -40 | extracted blocks |
+| Step response, largest error against the running sum of the coefficients, typical | 0.001 | 0.001 | 0.001 | %FS | at most 0.5 | extracted blocks |
+| Step response, largest error against the running sum of the coefficients | 0.0008 | 0.001 | 0.0018 | %FS | at most 0.5 | extracted blocks |
+| Nine settled duty codes, largest distance from the endpoint line, typical | 0.054 | 0.054 | 0.054 | %FS | at most 0.3 | extracted blocks |
+| Nine settled duty codes, largest distance from the endpoint line | 0.0358 | 0.054 | 0.093 | %FS | at most 0.3 | extracted blocks |
+| Total supply current, vdd pin plus reference, 50% duty pattern | 251.1 | 251.1 | 251.1 | uA | at most 500 | extracted blocks |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | -56.54 | -54.43 | -52.9 | dBFS | at most -40 | extracted blocks |
 | Sigma over mean of the smallest coefficient's tail current | 0.001553 | 0.001553 | 0.001553 |  | at most 0.05 | extracted blocks |
 | Full-scale swing after trim against 800 mV, 1.8 V, 25 C | -0.1915 | 0.1297 | 0.1297 | % | at least -0.5, at most 0.5 | extracted blocks |
 | Full-scale swing after trim against 800 mV, at the supply limits, 25 C | -0.2653 |  | 0.195 | % | at least -1, at most 1 | extracted blocks |
@@ -77,7 +77,7 @@ Figures from the `signoff run` of signoff/firdac.toml and, for the last three ro
 | Trim range, half the span between codes 0 and 127 over its middle | 20.16 | 20.17 | 20.18 | % | at least 20 | extracted blocks |
 | Largest full-scale change between adjacent trim codes | 0.3977 | 0.3979 | 0.398 | % | at most 0.4 | extracted blocks |
 | Dynamic range, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | 94.75 | 95.53 | 96.3 | dB | at least 90 | extracted blocks |
-| Real-number model against the transistors, nine settled codes | 0.0327 | 0.0339 | 0.0404 | %FS | at most 0.2 | model against extracted blocks |
+| Real-number model against the transistors, nine settled codes | 0.036 | 0.0586 | 0.1082 | %FS | at most 0.2 | model against extracted blocks |
 | Conduction gap between the ph1 and ph2 transmission gates, both polarities, each clock edge | 0.7959 | 1.235 | 2.097 | ns | at least 0.5, at most 3 | extracted blocks |
 | Bits at taps 1 and 20 that differ from the delayed input | 0 | 0 | 0 |  | at most 0 | extracted blocks |
 | Droop of a stored dynamic node over half a clock | 1.857 | 2.321 | 2.321 | mV | at most 50 | extracted blocks |
@@ -87,15 +87,25 @@ Figures from the `signoff run` of signoff/firdac.toml and, for the last three ro
 | Lowest part, below 800 mV, that code 0 still trims | 20.15 | 20.15 | 20.15 | % | at least 20 | extracted blocks |
 | Highest part, above 800 mV, that code 127 still trims | 20.2 | 20.2 | 20.2 | % | at least 20 | extracted blocks |
 | Time from the reference's edge until the full scale stays within 0.1% of its final value | 42.69 | 42.69 | 43.93 | us | at most 60 | extracted blocks |
-| Step from the settled 4/8 level to the muted output | -0.1357 | -0.0047 | -0.0047 | mV | at least -1, at most 1 | extracted blocks |
-| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | 0.0048 | 0.0048 | 0.1414 | mV | at most 1 | extracted blocks |
+| Idle-channel SNR, 20 Hz to 20 kHz, unweighted, static mid-scale pattern (taps 1 to 10 high), from .noise, not the specification's all-ones dynamic range | 102.7 | 103.3 | 103.7 | dB | at least 90 | extracted blocks |
+| Step from the settled 4/8 level to the muted output | 0.045 | 0.2041 | 0.2041 | mV | at least -1, at most 1 | extracted blocks |
+| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | 0.0473 | 0.2131 | 0.2131 | mV | at most 1 | extracted blocks |
 | Supply current of the muted macro with the clock stopped low, vdd pin plus reference | 227.3 | 227.5 | 231.9 | uA | at most 235 | extracted blocks |
 | Supply current of the muted macro with the clock and the reference stopped | 0.0062 | 0.025 | 4.249 | uA | at most 10 | extracted blocks |
 | Conduction gap between the ph1 and ph2 transmission gates into the drawn delay line, both polarities, each clock edge | 0.7959 | 1.235 | 2.097 | ns | at least 0.5, at most 3 | extracted blocks |
 | Conduction gap between the phases while mute is taken and released at every offset from the clock edges | 0.7838 |  | 0.8354 | ns | at least 0.5, at most 3 | extracted blocks |
 | Phase pulses that turn back before the far rail while mute is taken and released at every offset from the clock edges | 0 |  | 0 |  | at most 0 | extracted blocks |
+| Step response of the whole drawn macro, largest error against the running sum of the coefficients | 0.0008 | 0.001 | 0.0019 | %FS | at most 0.5 | whole extracted macro |
 
 <!-- end of electrical characteristics -->
+
+The dynamic-range row is the specification's, at the static all-ones code, where the reference's noise reaches one output only. The idle-channel row is the design's own and gives the noise that a listener hears in silence. At the static mid-scale pattern (taps 1 to 10 high, half the tail current each way) the reference's noise reaches both outputs alike and cancels, and the loads give 1.14 to 1.17 uV of what is left. The same CI run gave these figures on the extracted core and loads, against a 400 mV peak sine.
+
+| Corner | Idle-channel noise | Idle-channel SNR | All-ones noise | Dynamic range (all ones) |
+|---|---|---|---|---|
+| tt | 1.94 uV | 103.3 dB | 4.73 uV | 95.5 dB |
+| ss_cold | 2.07 uV | 102.7 dB | 5.18 uV | 94.8 dB |
+| ff_hot | 1.85 uV | 103.7 dB | 4.33 uV | 96.3 dB |
 
 The trimmed full-scale drift over temperature is a stretch row and is not met. The loads have a temperature coefficient of about +514 ppm/C in the kit, and nothing compensates it yet, so a part trimmed at 25 C is about 3.3% high at 85 C and 1.1% low at 0 C with a constant reference current. A reference current that tracks the loads' temperature coefficient removes the drift.
 
@@ -114,7 +124,7 @@ The in-band SNR is set by the PWM format of the stream, whose pulse centre moves
 
 ## Typical curves
 
-The step response and the settled codes come from the whole macro at tt with every block drawn and extracted, drawn by `make plots` (shape error 0.0009 %FS and line error 0.0293 %FS, as in the table). The trim curve and the noise density come from the core and loads at each corner, and the sine spectrum from the model.
+The step response and the settled codes come from the whole macro at tt with every block drawn and extracted and the top level's wires from its extraction, drawn by `make plots` (shape error 0.001 %FS and line error 0.054 %FS, as in the table). The trim curve and the noise density come from the core and loads at each corner, and the sine spectrum from the model.
 
 ![Step response](plots/step.png)
 

@@ -266,18 +266,43 @@ The critical path is the macro's two matches, 11.9 min in the first of these run
 
 ## Macro assembled
 
-layout/firdac.tcl places the four drawn leaves and draws the top level. The core keeps its own origin. The loads sit in the empty corner below the trim block, inside the core's bounding box, turned so that their heads face the output joints of the switch banks, and outp and outn are taken at the heads. The delay line lies under the switch banks with its upper row (taps 11 to 20) next to the lower bank (taps 11 to 20), and the clock generator sits at the line's first stage, level with it, so that the phase lines leave it on metal2 and enter the line at the height where the line runs them. A substrate tap ring surrounds the line and the generator. Every port is on the left edge. The macro is 409.9 um by 694.8 um (0.2848 mm2), against 0.3 mm2.
+layout/firdac.tcl places the four drawn leaves and draws the top level. The core keeps its own origin. The loads sit in the empty corner below the trim block, inside the core's bounding box, turned so that their heads face the output joints of the switch banks, and outp and outn are taken at the heads. The delay line lies under the switch banks with its upper row (taps 11 to 20) next to the lower bank (taps 11 to 20), and the clock generator sits at the line's first stage, level with it, so that the phase lines leave it on metal2 and enter the line at the height where the line runs them. A substrate tap ring surrounds the line and the generator. Every port is on the left edge. The macro is 409.9 um by 718.2 um (0.2944 mm2), against 0.3 mm2.
 
-**Tap straps.** The line's stages stand at 21.8 um while the switch pairs are as wide as their coefficients, so every strap jogs. Taps 11 to 20 leave the upper row on metal3, jog on metal2 in a channel next to the line and land on the lower bank. Taps 1 to 10 leave the lower row on metal4, past the upper row and the lower bank, jog on metal2 in a channel next to the core, and drop through a via stack onto the upper bank. Each strap lands 0.75 um beside its pair's metal3 drain strap, and in each channel the tracks go up in the order of the pads along the line. Three pairs of straps would cross in that order (a strap rising within 0.8 um of a later strap's landing), and the script checks every pair. One of them is adjacent in the order, and a free track between tap18 and tapb18 keeps their metal3 ends 0.3 um apart.
+**Tap straps.** The line's stages stand at 21.8 um while the switch pairs are as wide as their coefficients, so every strap jogs. Taps 11 to 20 leave the upper row on metal3, jog on metal2 in a channel next to the line and land on the lower bank. Taps 1 to 10 leave the lower row on metal4, past the upper row and the lower bank, jog on metal2 in a channel next to the core, and drop through a via stack onto the upper bank. Each strap lands 0.75 um beside its pair's metal3 drain strap, and in each channel the tracks go up in the order of the pads along the line, 1.2 um apart with a vss shield between every two. Three pairs of straps rise within 0.8 um of another's landing, and the script checks that each such strap's track lies below the other's.
 
 **First DRC of the assembly.** The first `signoff run signoff/macro.toml` passed LVS and failed DRC with 28 errors in the kit's KLayout deck and 140 in Magic's rules, "min. m1 spacing 0.14 um", at the landings on the upper bank, two of metal3 spacing and one of metal4 width. A via1 is 0.26 um tall and the switch pairs' gate strips 0.23 um, and the via pads were centred on the strips, so they reached 0.015 um towards the switches' gate contacts. The pads now stand on the strip's edge away from its switch. Two near straps whose pad and landing lie less than 1 um apart (taps 13 and 18) had two metal3 verticals 0.6 um apart and now jog on metal3 as one shape, and din's metal4 corner is square. The second run passed DRC with no error in either deck.
 
-**Top-level wires.** A hierarchical extraction of the macro gives each level its own wires, but its top level also carries Magic's corrections for the paint it lays over the leaves, as negative capacitors of up to -48 pF on iref and -57 fF on the trim gates. The top level's straps are therefore extracted alone, from a copy of the macro with the leaves taken out (layout/extract.tcl), and layout/wires.tcl writes build/extracted/firdac_wires.spice, which only the benches on the leaves include. It gave 431 capacitors and 454.9 fF in all: 3.4 to 6.2 fF on a tap strap, 0.5 to 0.9 fF on a phase line between the generator and the line, and 3.3 and 3.4 fF on outp and outn, against the 25 fF and 50 fF that the schematic used to carry. The file takes each strap's capacitance to the substrate. The coupling of a strap to the leaves' wiring under it is not in the file and is in the macro's own row only.
+**Coupling between the tap tracks.** The first clean-clone CI run of the assembled macro (c6c5b40, tracks 0.6 um apart without shields) missed model_agreement at ss_cold, 0.2245 %FS against 0.2. The settled codes read 0.197 %FS there against 0.036 in the run before the assembly, the mute step +0.741 mV and the release peak 0.773 mV. The wire file gave 3.4 to 6.2 fF from each tap strap to ground, but up to 9.7 fF between tap k and tapb k and up to 6.8 fF between a tap and its neighbour's complement, from metal2 jogs of up to 100 um side by side at 0.3 um. The chunk of that run's codes deck that plays codes 3 to 5 at ss_cold, rerun by hand, settled code 4 at -0.72 mV with those couplings, +0.23 mV with the same capacitance taken to ground and +0.15 mV with the old typed 25 fF. The tracks now stand 1.2 um apart with a vss shield between every two, joined at both ends to the substrate ring by metal1 bars. The largest coupling left is 2.7 fF, between each tap and its complement where their landings run 1.5 um apart, and a long tap strap now has about 23 fF to ground. All three chunks at ss_cold, rerun by hand on the shielded wire file, gave a line error of 0.093 %FS, and 0.059 %FS with its couplings taken to ground. The settled codes at ss_cold therefore still depend on the tap lines' load, which the shields have brought back within the codes and model rows. The channel grew by 23.4 um.
 
-**Merged whole macro.** The merge is generalised to any cell and reads the loads' resistors and the antenna diodes (Magic writes a diode's area and perimeter in pm2 and pm, and the merge writes them in um2 and um). On the assembled macro it merged 2928 units into 28 instances, 4305 transistors into 448 lines, 4 resistors into 3 and 12,778 capacitors into 2629, 20,675.9 fF in and 20,586.6 fF out, in 2.3 s. Every labelled net is kept with its hierarchical name, such as xcore.drain1 and xline.x1.n1, so probes reach the same nodes as on the schematic.
+**Top-level wires.** A hierarchical extraction of the macro gives each level its own wires, but its top level also carries Magic's corrections for the paint it lays over the leaves, as negative capacitors of up to -48 pF on iref and -57 fF on the trim gates. The top level's straps are therefore extracted alone, from a copy of the macro with the leaves taken out (layout/extract.tcl), and layout/wires.tcl writes build/extracted/firdac_wires.spice, which only the benches on the leaves include. With the shielded channel it gives 378 capacitors and 743.2 fF in all, 6.1 to 23.5 fF from a tap strap to ground, against the 25 fF that the schematic used to carry. The file takes each strap's capacitance to the substrate where no other top-level wire lies beside it. The coupling of a strap to the leaves' wiring under it is not in the file and is in the macro's own row only.
 
-**The macro's configuration.** signoff/macro.toml holds firdac alone, with DRC, LVS of the whole macro against analog/firdac.spice and the schematics of the leaves, Magic's LEF to signoff's lef check, and the step response at tt, ss_cold and ff_hot on the merged extraction. Run alone on an idle machine (`signoff run signoff/macro.toml`, the second run), it passed in 18.8 min: DRC 43 s, LVS and the extraction's match 439 s side by side, the spec 546 s (the merged netlist's match, then the step at the three corners in 94 to 108 s each) and the planted fault 94 s. The step gave 0.0012 %FS at tt, 0.0044 at ss_cold and 0.0008 at ff_hot. The planted fault crosses the straps of taps 6 and 7, and LVS failed on it after `make layout` in 94 s.
+**Merged whole macro.** The merge is generalised to any cell and reads the loads' resistors and the antenna diodes (Magic writes a diode's area and perimeter in pm2 and pm, and the merge writes them in um2 and um). On the assembled macro with the shielded channel it merged 2928 units into 28 instances, 4305 transistors into 448 lines, 4 resistors into 3 and 12,754 capacitors into 2575, 20,967.0 fF in and 20,877.8 fF out, in 2.3 s (`make extract`). Every labelled net is kept with its hierarchical name, such as xcore.drain1 and xline.x1.n1, so probes reach the same nodes as on the schematic.
 
-**Idle-channel noise.** At the static mid-scale pattern (taps 1 to 10 high) the reference's noise reaches both outputs alike and cancels. benches/idle_noise.sp gave 1.94 uV at tt, 2.07 uV at ss_cold and 1.85 uV at ff_hot, an SNR of 103.3, 102.7 and 103.7 dB against a 400 mV peak sine, beside the all-ones dynamic range of 95.5, 94.8 and 96.3 dB (`signoff sim signoff/firdac.toml idle_noise noise --corner tt,ss_cold,ff_hot`, on the extracted core and loads). The loads give 1.14 to 1.17 uV of the idle figure.
+**The macro's configuration.** signoff/macro.toml holds firdac alone, with DRC, LVS of the whole macro against analog/firdac.spice and the schematics of the leaves, Magic's LEF to signoff's lef check, and the step response at tt, ss_cold and ff_hot on the merged extraction. The first run (`signoff run signoff/macro.toml`, before the DRC fixes above) already passed LVS. In the final clean-clone CI run (d765edb) it passed every check in 11.1 min: DRC 45 s, then LVS, the extraction's match and the merged netlist's match side by side (469, 466 and about 470 s), the step at the three corners in about 112 s, and the planted fault in 90 s. The step gave 0.001 %FS at tt, 0.0019 at ss_cold and 0.0008 at ff_hot. The planted fault crosses the straps of taps 6 and 7, and LVS failed on it after `make layout`.
+
+**Idle-channel noise.** At the static mid-scale pattern (taps 1 to 10 high) the reference's noise reaches both outputs alike and cancels. benches/idle_noise.sp gave 1.94 uV at tt, 2.07 uV at ss_cold and 1.85 uV at ff_hot, an SNR of 103.3, 102.7 and 103.7 dB against a 400 mV peak sine, beside the all-ones dynamic range of 95.5, 94.8 and 96.3 dB, on the extracted core and loads in the final CI run. The loads give 1.14 to 1.17 uV of the idle figure. The schematic gave the same 1.9412 uV at tt (`signoff sim signoff/firdac.toml idle_noise --corner tt --schematic`). One corner takes 3 s.
+
+**Plots.** `make plots` (exit 0) redrew doc/plots/step.png and codes.png on the drawn leaves with the extracted top-level wires, with a shape error of 0.001 %FS and a line error of 0.054 %FS at tt, as in the CI run. trim.png and noise.png came out byte for byte the same. `make layout-plot` draws doc/plots/macro.png, the assembled macro with its pins, from its GDS and LEF.
 
 **Antenna areas.** Magic's `lef write` gives each pin's ANTENNAGATEAREA and ANTENNADIFFAREA. It counts each antenna diode's 0.2025 um2 in both figures, so din and mute, which reach only the diffusion of a transmission gate and their diode, show 0.2025 um2 of gate area. signoff runs no antenna rules.
+
+## CI time with the macro assembled
+
+The macro's configuration adds DRC of the whole macro and three matches that contain the core (its LVS, the extraction's match and the merged netlist's), which signoff runs side by side, so it ends before the macro's benches start. The unit tests now run while the layouts are drawn and extracted (Makefile, target test). `make layout` takes about 62 s, 26 s of it for the assembly, and `make extract` about 26 s.
+
+The first clean-clone CI run with the assembled macro (c6c5b40) took 26.75 min and exited 2 on model_agreement at ss_cold (see Macro assembled, Coupling between the tap tracks). The final run (`bash .ci/run` on a clean clone of d765edb with ../shared beside it, CI=true and an empty HOME, after `apt-get remove tcl iverilog verilator gnuplot-nox`) exited 0 in 27.0 min and 173.3 CPU-min, with 38 core-minutes idle. All six configurations ended with SIGNOFF PASS.
+
+| Step | Time | Where |
+|---|---|---|
+| packages, unit tests beside `make layout` and `make extract` | 1.8 min | before the configurations start |
+| core's configuration | 8.9 min | DRC 36 s, LVS and pex 434 s, rows 436 s beside them, layout fault 97 s |
+| delay line's configuration | 9.4 min | DRC 63 s, LVS 14 s, line 191 s, held-pattern fault 379 s |
+| loads' configuration | 10.2 min | DRC 51 s, LVS 1 s, row 3 s, the two faults of the top level 566 s |
+| clock generator's configuration | 11.1 min | DRC 57 s, LVS and pex 4 s, clock_load and release 671 s |
+| assembled macro's configuration | 11.1 min | DRC 45 s, three matches side by side about 470 s, step 112 s, layout fault 90 s |
+| matches of the macro's sign-off run (signoff/firdac.toml) | 12.9 min | the core's merged netlist against its schematic, then its flat extraction |
+| benches of the macro's sign-off run | 12.3 min | on 8 cores |
+
+In the macro's sign-off benches each run took, with the others beside it: codes 383 to 397 s a corner, step 167 to 218 s, mute 118 to 126 s, residue 66 to 146 s a sample (2759 s for the 30), delay_line 59 to 62 s, trim_sweep 42 to 50 s, clock_gen 14 to 19 s, model 7 to 12 s (the shared transients had ended), and trim, taps, noise, idle_noise, powerup and trim_switch 1 to 4 s each.
+
+The critical path is still the macro's sign-off run, 12.9 min of netlist matches and 12.3 min of benches. The core's and the assembled macro's configurations ran their own matches beside it in those 12.9 min, against 11.9 min in the run before the assembly, when only the core's did. On a host half as fast both parts would double, to about 52 min, so the CI time has no room for such a host.
