@@ -36,7 +36,8 @@ foreach {cell source} $sources {
 
 # Extract the macro's own wiring alone
 # The top level's straps are taken without the leaves under them, so each strap's
-# capacitance counts once, to the substrate, and the leaves' netlists keep their own.
+# capacitance goes to the substrate and to the top-level wires beside it, and the leaves'
+# netlists keep their own.
 load firdac
 foreach instance {xcore xline xclock xload} {
     select cell $instance

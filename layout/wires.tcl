@@ -48,6 +48,7 @@ proc wires::nets {schematic} {
 proc wires::collect {extraction nets} {
     variable cell
     set pairs [dict create]
+    set count 0
     set inside 0
     set found 0
     set number 0
@@ -89,7 +90,7 @@ proc wires::collect {extraction nets} {
         if {$a eq $b || $value == 0} {
             continue
         }
-        incr ::wires::count
+        incr count
         set key [lsort [list $a $b]]
         dict set pairs $key [expr {([dict exists $pairs $key] ? [dict get $pairs $key] : 0.0) + $value}]
     }
@@ -99,7 +100,7 @@ proc wires::collect {extraction nets} {
     if {[dict size $pairs] == 0} {
         error "the extraction of $cell holds no top-level capacitance"
     }
-    return $pairs
+    return [list $pairs $count]
 }
 
 # Name a net as the benches see it
@@ -129,8 +130,7 @@ proc wires::run {extraction schematic output} {
         close $channel
     }
     lassign [nets $text(schematic)] ports nets
-    variable count 0
-    set pairs [collect $text(extraction) [concat $ports $nets]]
+    lassign [collect $text(extraction) [concat $ports $nets]] pairs count
 
     set lines [list "* Top-level wire capacitance of $cell" \
                    "* Written by layout/wires.tcl from the extraction of the assembled macro's top-level paint alone (make extract)." \
@@ -147,13 +147,13 @@ proc wires::run {extraction schematic output} {
     puts $channel [join $lines \n]
     close $channel
     file rename -force $output.partial $output
-    return [format "wires: %d capacitors on %d pairs of nets, %.4f fF" $::wires::count $k [expr {$total * 1e15}]]
+    return [format "wires: %d capacitors on %d pairs of nets, %.4f fF" $count $k [expr {$total * 1e15}]]
 }
 
 # Run as a command
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh layout/wires.tcl HIERARCHICAL_EXTRACTION SCHEMATIC OUTPUT"
+        puts stderr "usage: tclsh layout/wires.tcl WIRING_EXTRACTION SCHEMATIC OUTPUT"
         exit 2
     }
     if {[catch {wires::run {*}$argv} result]} {
