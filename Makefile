@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff configs plots clean tools layout layout-plot extract crossings records
+.PHONY: sim test unit signoff configs plots clean tools layout layout-plot extract crossings records stereo-corners
 
 # Check the machine and install the Debian packages that the runs use
 tools:
@@ -37,13 +37,17 @@ unit: tools
 	tclsh tests/powerup_test.tcl
 	tclsh tests/macro_runs_test.tcl
 	tclsh tests/idle_noise_test.tcl
+	tclsh tests/stereo_static_test.tcl
+	tclsh tests/channel2_test.tcl
+	tclsh tests/stereo_test.tcl
 
 # Run the configurations side by side, each printing its report when it ends
 # The core's netlist match takes minutes in each run, so running them one after the
 # other would double the wall time. The macro's benches wait for its matches, so the runs
-# that hold no core, with their faults, run at a lower priority and leave netgen its cores.
+# with short checks, and their faults, run at a lower priority and leave netgen its cores. The
+# stereo run matches no core but holds the longest benches, so it keeps its priority.
 RUNS_OF_CONFIGS := $(CONFIGS:signoff/%.toml=run-%)
-WITH_CORE := firdac dac_core macro
+FULL_PRIORITY := firdac dac_core macro firdac_stereo
 .PHONY: $(RUNS_OF_CONFIGS)
 
 signoff: extract
@@ -54,7 +58,7 @@ configs:
 
 $(RUNS_OF_CONFIGS): run-%:
 	@echo "signoff run signoff/$*.toml"
-	$(if $(filter $*,$(WITH_CORE)),,nice -n 10 )$(SIGNOFF) run signoff/$*.toml
+	$(if $(filter $*,$(FULL_PRIORITY)),,nice -n 10 )$(SIGNOFF) run signoff/$*.toml
 
 # Draw the datasheet's curves from a typical run and a run of the trim and noise at each corner
 # Leave the corners to the rows, which cover all three, because the reach rows hold at tt
@@ -78,6 +82,19 @@ extract: layout
 	tclsh layout/merge.tcl build/extracted/firdac.spice build/merged/firdac.spice analog/firdac.spice firdac
 	tclsh layout/wires.tcl build/extracted/firdac_wiring.spice analog/firdac.spice build/extracted/firdac_wires.spice
 	$(SIGNOFF) extract signoff/delay_line.toml delay_line
+
+# Second channel's codes and mute at ss_cold and ff_hot, outside CI
+# signoff exits 1 when a row misses, so the log is kept and a bench and corner that printed no
+# figure stops here.
+stereo-corners: tools
+	@mkdir -p build/stereo_corners
+	@echo "signoff sim codes2 mute2 at ss_cold,ff_hot"
+	@$(SIGNOFF) sim signoff/firdac_stereo.toml codes2 mute2 --corner ss_cold,ff_hot -j 4 --out build/stereo_corners/runs > build/stereo_corners/log.part 2>&1; echo "exit $$?" >> build/stereo_corners/log.part
+	@for bench in codes2 mute2; do for corner in ss_cold ff_hot; do \
+		grep -Eq "^$$bench $$corner: [a-z0-9_]+=[-0-9.]" build/stereo_corners/log.part || { cat build/stereo_corners/log.part; echo "no figure from $$bench at $$corner"; exit 1; }; \
+	done; done
+	@mv build/stereo_corners/log.part build/stereo_corners/log
+	@cat build/stereo_corners/log
 
 # Crossed corners, outside CI
 CROSSINGS := ss_cold_high ss_hot ff_hot_low ff_cold_high ss_cold_rclow ff_hot_rchigh sf_cold fs_cold

@@ -85,6 +85,7 @@ proc macro_runs::write_deck {path codes wave} {
         lappend pairs "$time {$value}"
     }
     lappend lines "vdin din_drive 0 pwl([join $pairs { }])" "rdin din_drive din 200" ""
+    lappend lines "* mute held low through 200 Ohm" "vmute mute_drive 0 0" "rmute mute_drive mute 200" ""
 
     lappend lines ".include [file join $root benches include macro.sp]"
     set stop [expr {$start + [llength $bits] * $period + 2e-9}]

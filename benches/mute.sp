@@ -1,9 +1,9 @@
 * FIR-DAC mute release and entry
 .include benches/include/firdac.sp
 
-* Keep the default solver. With KLU the operating point of the drawn blocks with the reference
-* stopped failed every homotopy and fell back to a transient op, which left the clock
-* generator's loops part-way.
+* Keep the default solver for the operating points. With KLU the operating point of the drawn
+* blocks with the reference stopped failed every homotopy and fell back to a transient op, which
+* left the clock generator's loops part-way.
 
 * timing
 .param period = 81.380208n
@@ -101,6 +101,9 @@ let leak = {$stopped}.leak
 alter iref dc = 25u
 
 * release, play and mute again from the muted operating point
+* Switch to KLU only for the transient, whose own operating point has the reference on. It gives
+* the same figures and takes a third less time than the default solver.
+option klu
 run
 let bias_start = v(iref)[0]
 let bias_end = v(iref)[length(v(iref)) - 1]

@@ -4,18 +4,24 @@
 * timing
 .param period = 81.380208n
 .param edge = 0.5n
-.param first_rise = 10n
+.param release = 10n
+.param first_rise = 30n
 .param start = {first_rise + 1n}
-.param window = {start + 21 * period}
+.param window = {start + 12 * period}
 .csparam period = {period}
 .csparam window = {window}
 
-* 4/8 duty from a frame boundary, 21 clocks of flush and one frame
-* The line is full after 20 clocks. On one run (mismatch seed 7 at tt, drawn blocks) one frame
-* read from clock 21 gave -54.707 dBFS, from clock 24 -54.706 dBFS, from clock 20 -54.718 dBFS
-* and from clock 19 -49.4 dBFS, and two frames read from clock 32 -54.706 dBFS.
-vdin din_drive 0 pulse(0 {vdd} {start} {edge} {edge} {4 * period - edge} {8 * period})
+* 4/8 duty resumed from the muted line, 12 clocks of settling and one frame
+* Muted, the line already holds the state of 50% frames after their second one, so the stream
+* resumes with two ones and needs no 20-clock flush. A wrong muted pattern would therefore reach
+* the frame that is read. Over the 30 mismatch samples this moved the figure by -0.15 to +0.19 dB
+* against a line flushed for 21 clocks, no more than moving the window within one run does.
+vdin din_drive 0 pulse({vdd} 0 {start + 2 * period} {edge} {edge} {4 * period - edge} {8 * period})
 rdin din_drive din 200
+
+* mute released while clk is low, 20 ns before its first rising edge
+vmute mute_drive 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
+rmute mute_drive mute 200
 
 .include benches/include/macro.sp
 .tran 0.5n {window + 8 * period + 2n} 0 10n

@@ -182,3 +182,48 @@ The mute input was reviewed before it was built, by running the coefficient tabl
      - moderate
      - One run settles 50% frames, enters mute while clk is low and stops the clock, and the row holds the step from the running level to the muted output.
      - ``mute`` (row mute_step), given in the datasheet
+
+Second channel
+--------------
+
+The plan of the second channel was reviewed before it was built, by running the ideal 44 coefficients through the first channel's bench timing, by timing the mono macro's decks, by solving the drawn core's source rails from the layout script's slot table, and by a Monte Carlo of the mean-swing trim with the kit's resistor mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The first channel's benches are timed for 20 taps, while the second channel's oldest tap is 44 clocks back. Run through the ideal 44 coefficients, 32 clocks a code leave a line error of 1.41 %FS, the step bench's 24-clock flush leaves 39.6 %FS, and a residue window after 32 clocks reads -30 to -36 dBFS.
+     - serious
+     - The second channel's benches flush for at least 48 clocks, hold each code for 56 clocks, take at least 45 step samples and open the residue window after 48 clocks.
+     - the tests of each new figure script (tests/channel2_test.tcl, tests/stereo_static_test.tcl), each on an ideal-coefficient wave with a known answer and on a wave at the 20-tap timing that must fail
+   * - S2
+     - The mono macro costs 1.55 to 1.75 s of one thread a clock. The first channel's benches stretched to a whole stereo deck of about 1450 devices would add about 350 CPU-min to CI.
+     - serious
+     - The second channel's transients run on the core with the first channel's taps static, one clock generator, the slices and the stereo loads. The five codes run side by side, the residue under mismatch comes from DC runs of the tap currents, and the runs with both channels are read at tt.
+     - the CPU time of each bench and configuration in the design notes (CI time with the second channel), and CI's wall time
+   * - S3
+     - In the drawn core every unit's source lands on one of four metal1 rails joined at one end. Slices returned to one point of vss would get 0.54 to 6.5 mV more gate drive than M_ref, +0.36% to +4.4% of gain, while every row stays green, because CI extracts capacitance only.
+     - serious
+     - The core's source return is redrawn and the layout scripts compute the mean source potential of M_ref and of each channel's tails, which the gain-match bench inserts.
+     - not covered yet. The source return is not redrawn, the gain-match bench runs without the offset, and signoff/pending lists both
+   * - S4
+     - One load of res_high_po_2p85 has a mismatch sigma of 0.36%, so the ratio of the channels' swings has a sigma of 0.36%, and a trim from the mean of both leaves a channel outside ±0.5% on 2.2% of parts.
+     - serious
+     - Every load of both channels has four times the area (two series pairs of the mono load's resistor in parallel), all four in one cell, stereo_load, interleaved across the channels, with a gain-match limit of ±0.6%.
+     - ``gain_match`` and ``trim2`` (rows gain_match and trimmed_both_channels), 30 mismatch samples each
+   * - S5
+     - A port vg for the gate line would be a second port on the iref net, which LVS refuses without an ideal element and the merge cannot place.
+     - moderate
+     - No new port. The slices' gates join iref in firdac_stereo.
+     - analog/firdac_stereo.spice, whose slices take iref. The LVS of firdac_stereo comes with its layout
+   * - S6
+     - A trim procedure that accepts the readings of one channel would trim a stereo part whose second channel's readings are lost on the first alone, without an error.
+     - moderate
+     - The procedure is told the channel count and fails when a channel's readings are missing.
+     - the trim procedure's tests (tests/trim_test.tcl), both channel counts, unequal readings in both orders and a missing channel

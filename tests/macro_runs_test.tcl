@@ -88,4 +88,31 @@ expect_error waiter_stuck {macro_runs::shared $stuck deck.sp deck_wave.txt 3 ref
 set silent [bench_folder seven codes tt "r1 a b 1k"]
 expect_error owner_no_wave {macro_runs::shared $silent deck.sp deck_wave.txt 4 silent_runner} "left no deck_wave.txt"
 
+# The chunks play every code once and in order
+puts "chunks"
+set chunks $macro_runs::chunks
+report [expr {[concat {*}$chunks] eq {0 1 2 3 4 5 6 7 8}}] chunks_every_code [join $chunks {, }]
+
+# Write the chunks' decks and read one back
+set decks [file join $scratch decks]
+file mkdir $decks
+set env(SIGNOFF_HEADER) [file join $decks header.spice]
+set env(SIGNOFF_NETLIST) [file join $decks cells.spice]
+set here [pwd]
+cd $decks
+set written [macro_runs::write_chunks]
+cd $here
+report [expr {$written eq [lmap codes $chunks {string cat [macro_runs::chunk_name $codes].sp}]}] chunk_deck_names [join $written {, }]
+set codes [lindex $chunks end]
+set channel [open [file join $decks [macro_runs::chunk_name $codes].sp] r]
+set text [read $channel]
+close $channel
+
+# Check that the deck drives mute low and stops after its codes
+report [expr {[string first "\nvmute mute_drive 0 0\n" $text] >= 0 && [string first "\nrmute mute_drive mute 200\n" $text] >= 0}] \
+    chunk_deck_mute_low "mute held low through 200 Ohm"
+report [regexp {\.tran 0\.5n (\S+) 0 10n} $text -> stop] chunk_deck_tran "stops at [expr {[info exists stop] ? $stop : {no .tran}}]"
+set clocks [expr {[llength $codes] * $macro_runs::clocks_per_code}]
+expect chunk_deck_stop_ns {expr {1e9 * $stop}} [expr {1e9 * ($macro_runs::start + $clocks * $macro_runs::period) + 2}] 1e-3
+
 finish macro_runs

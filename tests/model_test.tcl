@@ -286,7 +286,7 @@ set release_probes $probes
 lassign [mute_case release_high_run coefficients.params $release_bits +mute=23 +release_high=39] samples probes
 report [expr {[lindex $probes 1 1] == 0 && [lindex $probes 1 2] == 1}] release_high_probe "release given with clk high"
 report [expr {[llength $samples] == 79 && [largest_distance $samples $released_low] < 1e-9}] release_high_same_as_low \
-    "the same samples as a release in the low half clock before"
+    "the same samples as a release in the low half clock that follows"
 set ripple [expr {[tcl::mathfunc::max {*}[lrange $reference 26 end]] - [tcl::mathfunc::min {*}[lrange $reference 26 end]]}]
 report [expr {$ripple > 1e-3}] release_ripple_seen [format "the frames ripple by %.3g V, so a clock of slip shows" $ripple]
 

@@ -485,6 +485,7 @@ expect schedule_release_low {expr {[lindex $pulses 47 0] - [lindex $pulses 46 0]
 expect schedule_release_high {expr {[lindex $pulses 1 0] - [lindex $pulses 0 0]}} 163.010417 1e-6
 expect schedule_stop {set stop} 9531.484336 1e-5
 report [release_schedule::update [file join $root benches release.sp] 1] schedule_deck_current "the release deck holds the schedule that the generator writes"
+report [release_schedule::update [file join $root benches release2.sp] 1] schedule_deck2_current "the second generator's release deck holds the schedule that the generator writes"
 set stale [file join $scratch release_stale.sp]
 set channel [open $stale w]
 puts $channel "* mute schedule, written by benches/release_schedule.tcl\nvmute mutesrc 0 pwl(0 0)\n* end of the mute schedule"

@@ -23,11 +23,8 @@ rtrim4 0 trim4 200
 rtrim5 0 trim5 200
 rtrim6 high trim6 200
 
-* mute held low through 200 Ohm
-vmute mute_drive 0 0
-rmute mute_drive mute 200
-
 * macro and next stage
+* Each deck drives mute itself, because the residue deck starts muted.
 xdut clk din mute trim0 trim1 trim2 trim3 trim4 trim5 trim6 iref outp outn vdd 0 firdac
 coutp outp 0 2p
 coutn outn 0 2p

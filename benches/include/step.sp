@@ -16,6 +16,10 @@
 vdin din_drive 0 pwl(0 0 {launch} 0 {launch + edge} {vdd})
 rdin din_drive din 200
 
+* mute held low through 200 Ohm
+vmute mute_drive 0 0
+rmute mute_drive mute 200
+
 .include benches/include/macro.sp
 .tran 0.5n {first_sample + samples * period} 0 10n
 

@@ -7,22 +7,28 @@ namespace eval step {
 }
 
 # Ideal share of the full step after a number of clocks
-proc step::ideal {clocks} {
-    variable coefficients
+proc step::ideal {clocks {coefficients ""}} {
+    if {$coefficients eq ""} {
+        set coefficients $step::coefficients
+    }
     set sum 0
     foreach coefficient [lrange $coefficients 0 [expr {$clocks - 1}]] {
         incr sum $coefficient
     }
-    return [expr {$sum / 510.0}]
+    return [expr {double($sum) / [tcl::mathop::+ {*}$coefficients]}]
 }
 
 # Largest distance from the running sum, in percent of the measured step
-proc step::shape_error {wave params} {
+proc step::shape_error {wave params {coefficients ""}} {
+    if {$coefficients eq ""} {
+        set coefficients $step::coefficients
+    }
     set period [dict get $params period]
     set first [dict get $params first_sample]
     set count [expr {int([dict get $params samples])}]
-    if {$count < 21} {
-        error "only $count samples, the step needs at least 21"
+    set needed [expr {[llength $coefficients] + 1}]
+    if {$count < $needed} {
+        error "only $count samples, the step needs at least $needed"
     }
 
     set samples {}
@@ -38,7 +44,7 @@ proc step::shape_error {wave params} {
     set worst 0.0
     set k 0
     foreach sample $samples {
-        set error [expr {abs(($sample - $low) / ($high - $low) - [ideal $k])}]
+        set error [expr {abs(($sample - $low) / ($high - $low) - [ideal $k $coefficients])}]
         set worst [expr {max($worst, $error)}]
         incr k
     }

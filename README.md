@@ -95,6 +95,31 @@ The assembled macro has a configuration of its own, signoff/macro.toml, with fir
 
 The macro is 409.9 um by 718.2 um (0.2944 mm2), with every pin on its left edge, drawn in doc/plots/macro.png with its pin map, and doc/datasheet.md tells how to place it. The core is 404.7 um by 631.3 um (0.2555 mm2), the loads 14.4 um by 22.6 um, the delay line 231.0 um by 34.6 um and the clock generator 74.5 um by 13.4 um, all drawn in doc/plots/layout.png. The delay line and the clock generator sit inside a substrate tap ring on vss, and their vdd and vss straps reach the macro's pins apart from the core's and the loads', so that the line's switching current does not flow in the core's ground. No simulation here models the substrate or the straps' resistance, so the ring and the separate straps are drawn and not simulated. Every input that reaches a gate (clk, din, mute, trim0 to trim6) has the kit's antenna diode at its pin, and the LEF gives each pin's gate and diffusion area for the SoC's antenna check. signoff runs no antenna rules.
 
+## Stereo macro
+
+firdac_stereo (analog/firdac_stereo.spice) adds a second channel to the macro for the other ear. It holds the mono macro's clock generator, delay line and core, a second clock generator, the slices and one cell of the four loads of both channels. The second channel's filter is an 8-, an 11- and a 29-tap moving average in cascade, without the two unit end taps, so its 44 coefficients run 3, 6, 10, 15, 21, 28, 36, 44, 52, 60, 67, 73, 78, 82, 85, 87, then 88 for taps 17 to 28, and back down. They sum to exactly 2550, the first channel's tail units, so one coefficient unit is one mirror unit of M_ref, and both channels share M_ref, the trim, the loads' value and the full scale. The filter leaves a carrier residue of -68.4 dBFS against -54.2 dBFS, and puts its group delay 12 clocks (977 ns) behind the first channel's.
+
+```
+            clk, mute ──► clock_gen ──► phases ──► delay_line ──► dac_core (20 taps, M_ref, trim) ──► outp,  outn
+ din ─────────────────────────────────────────────────┘                 │ gate line (iref)               │
+                                                                          ▼                                │ stereo_load
+            clk, mute ──► clock_gen ──► phases ──► slices (44 stages, switch pairs, folded tails) ──────┴──► outp2, outn2
+ din2 ────────────────────────────────────────────────┘
+```
+
+Every tail of the second channel is the first channel's unit folded in length: tap k's tail is three series segments of c(k) parallel 0.5/20 um fingers, whose inner nodes are joined across the slice. The slices' gates sit on the iref net, which is M_ref's gate line, so no port is added to the core. Each switch carries the first channel's current per square, and the switches of tails that are not a whole number of 0.42/0.5 um fingers are lengthened to 0.51 to 0.835 um. analog/slices.spice is written by analog/slices.tcl, which checks that the coefficients sum to 2550, are symmetric and hold 1275 units high in the muted pattern. Each of the four loads is two series pairs of the mono load's resistor in parallel, the same 1972 Ohm at four times the area, interleaved across the channels in stereo_load, because the two channels' swings must match within 0.6% for one trim to serve both. One mute pin serves both channels, and both clock generators latch it while clk is low.
+
+The stereo macro's ports are the mono macro's and these three:
+
+| Port | Direction | Description |
+|---|---|---|
+| din2 | input | PWM bitstream of the second channel, launched at the rising edge of clk |
+| outp2, outn2 | output | loads to vdd, all ones gives v(outp2) - v(outn2) = +400 mV |
+
+STEREO_TABLE
+
+The slices, the stereo loads and the stereo top level are not drawn yet, and signoff/pending lists them with the second channel's model, the redrawn source return of the core and the source offset that the gain-match bench does not insert yet. make stereo-corners runs the second channel's codes and mute at ss_cold and ff_hot, outside CI, and the design notes give its figures.
+
 ## Running it
 
 You need a machine with ngspice, Magic, Netgen, KLayout, GNU make, the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Both commands below first run `tools/packages.sh`, which installs the Debian packages they use (tcl, iverilog and verilator for the model, and gnuplot-nox for the plots and their tests) when you are root, or stops with the `apt-get install` line to run, and stops when one of the tools above is missing. A newer Icarus Verilog or Verilator earlier on the PATH is used instead of Debian's.
@@ -121,6 +146,7 @@ Other targets:
 | `make records` | runs the long records on the model and writes doc/records.md, outside CI |
 | `make layout-plot` | draws doc/plots/layout.png from the four leaves' GDS files and doc/plots/macro.png, the assembled macro with its pins, from its GDS and LEF, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make -j2 crossings` | runs the short benches at the crossed corners of benches/crossings.toml in two `signoff sim` calls, outside CI |
+| `make stereo-corners` | runs the second channel's five codes and its mute at ss_cold and ff_hot, outside CI |
 
 The PNGs in the repository were drawn by these targets.
 
@@ -148,16 +174,18 @@ zeros -0.3995
 
 `tclsh trim/trim.tcl READINGS` prints the code round((251 + c_read) S / 0.8 - 251), where S is ones minus zeros. It stops with a message on a missing, repeated or garbled line, on a swing that is not positive and on a code outside 0 to 127.
 
+A stereo part is trimmed on the mean of its two swings. The tester adds the second channel's readings as ones2 and zeros2, and `tclsh trim/trim.tcl -channels 2 READINGS` prints the code. It stops when either channel's readings are missing, and a mono part's file that holds a second channel's reading is refused.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
-| analog/ | one SPICE subcircuit a block: clock_gen, delay_stage, delay_line, dac_core, load and the top level firdac |
+| analog/ | one SPICE subcircuit a block: clock_gen, delay_stage, delay_line, dac_core, load and the top level firdac, and for the stereo macro the slices with their writer slices.tcl, stereo_load and the top level firdac_stereo |
 | layout/ | the Magic scripts that draw dac_core, load, delay_line and clock_gen and assemble firdac, with their shared drawing procedures, the extraction script, the merge of an extracted netlist into units and folded devices, and the writer of the top level's wire capacitance |
 | models/ | the real-number SystemVerilog model of the macro |
 | benches/ | ngspice decks, the trim, codes and model command benches with the whole-macro runs that the last two share (macro_runs.tcl), the model's testbench, the Tcl figure scripts in benches/post/, the generator of the release bench's mute schedule, and the crossed corners |
-| signoff/ | the macro's configuration with the copy of the locked limits, the configurations of the four drawn blocks and of the assembled macro (macro.toml), and the pending list |
-| trim/ | the production trim procedure |
+| signoff/ | the macro's configuration with the copy of the locked limits, the configurations of the four drawn blocks, of the assembled macro (macro.toml) and of the stereo macro's second channel (firdac_stereo.toml), and the pending list |
+| trim/ | the production trim procedure, for mono and stereo parts |
 | tests/ | tests of the trim procedure, the figure scripts, the shared whole-macro runs, the merge, the wire capacitance file, the model and the datasheet tables, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/ | the machine check that the make targets run first |
 | doc/ | the datasheet, the records on the model, the design review, the design notes and the plots with their generators |

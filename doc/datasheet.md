@@ -173,6 +173,8 @@ The full scale of a part depends on its loads, which move it by about 14% either
 
 The procedure stops with a message and no code on a missing, repeated or garbled line, on a swing that is not positive, on a reading code outside 0 to 127 and on a part that needs a code outside 0 to 127. Readings may be taken at any code, because the formula uses the code that the file names. A clock must run during the readings, because the delay line is dynamic.
 
+A stereo part (firdac_stereo) has one trim for both channels and is trimmed on the mean of their swings. Read the second channel in the same two steps and add its readings as ones2 and zeros2, then run `tclsh trim/trim.tcl -channels 2 READINGS`. The procedure stops when either channel's readings are missing, so a part whose second channel was not read gets no code.
+
 ## Using the model
 
 models/firdac.sv is a real-number SystemVerilog model of the macro with its ports (clk, din, mute, trim[6:0], and outp and outn as real voltages). At every falling clock edge it shifts din into a 20-bit register. Tap k steers its current I_k into outn for a 1 and into outp for a 0, every current is scaled by W(64)/W(c) for the trim code c, and each output is vdd - R I. The trim law is W(c) = W_0 + the units of every set bit. A latch transparent while clk is low passes mute. While it is high the register holds the state of 50% frames (stages 1, 2, 7 to 10 and 15 to 18 high) and does not shift, and after release it shifts again from the next falling edge. The model reads its parameters at time zero from a text file, named by its PARAMETERS parameter or by the plusarg `+firdac_parameters=FILE`. This one was measured at tt on the core's schematic:

@@ -132,7 +132,7 @@ The model (models/firdac.sv) takes its tap currents, trim law and loads from DC 
 
 **Nine codes side by side.** The nine codes on transistors take about 290 clocks, 6 CPU-min on the schematic. The bench splits them into three transients of three codes each, each flushing its own line, and runs them at once beside the block run. At tt that took 2 min 10 s and 6.3 CPU-min. The codes bench now plays the same three transients (benches/macro_runs.tcl), so at each corner the two benches' decks are the same text on the same netlists, and their waves were the same byte for byte in a clean-clone CI run in which both benches still ran them. Only the first of the two benches to start runs them, in a folder of the run's own named by a digest of the decks with every file that they include, comment lines left out, and the other waits for them and copies the waves. `signoff sim signoff/firdac.toml model codes --corner tt` ran them once and gave line_error_pct 0.0293 and error_pct 0.0339, as the two benches had given alone.
 
-**Mute in the model.** The model takes mute through a latch transparent while clk is low, holds the register in the muted pattern and does not shift while it is high, and shifts again from the falling edge after the one that takes a release. The first tests released mute only while clk was low, so a model that shifted at the edge that takes the release passed them. A release made while clk is high, which must give the same samples as one made in the low half clock before it, now catches that slip (tests/model_test.tcl).
+**Mute in the model.** The model takes mute through a latch transparent while clk is low, holds the register in the muted pattern and does not shift while it is high, and shifts again from the falling edge after the one that takes a release. The first tests released mute only while clk was low, so a model that shifted at the edge that takes the release passed them. A release made while clk is high, which must give the same samples as one made in the low half clock that follows it, now catches that slip (tests/model_test.tcl).
 
 ## Crossed corners
 
@@ -306,3 +306,138 @@ The first clean-clone CI run with the assembled macro (c6c5b40) took 26.75 min a
 In the macro's sign-off benches each run took, with the others beside it: codes 383 to 397 s a corner, step 167 to 218 s, mute 118 to 126 s, residue 66 to 146 s a sample (2759 s for the 30), delay_line 59 to 62 s, trim_sweep 42 to 50 s, clock_gen 14 to 19 s, model 7 to 12 s (the shared transients had ended), and trim, taps, noise, idle_noise, powerup and trim_switch 1 to 4 s each.
 
 The critical path is still the macro's sign-off run, 12.9 min of netlist matches and 12.3 min of benches. The core's and the assembled macro's configurations ran their own matches beside it in those 12.9 min, against 11.9 min in the run before the assembly, when only the core's did. On a host half as fast both parts would double, to about 52 min, so the CI time has no room for such a host.
+
+## Cheaper whole-macro benches
+
+The whole-macro benches of signoff/firdac.toml were measured and made cheaper without moving their figures beyond a stated tolerance. The step and codes decks give the same waves as before. The mute bench solves its transient with KLU, and the residue bench resumes 50% frames from the muted line instead of flushing the line for 21 clocks. The codes bench still plays three chunks of three codes, because nine runs of one code moved the ss_cold figures.
+
+**How the figures were taken.** Every run was made on this 8-core machine with at most three ngspice processes at once, each on one thread. The runs before the changes were `signoff sim signoff/firdac.toml step mute residue -j 3 --out build/signoff/citime_base` and `signoff sim signoff/firdac.toml codes model -j 1 --out build/signoff/citime_codes_base`, on 1a5f386 as committed for every file that these benches read. The runs after them were `signoff sim signoff/firdac.toml step mute residue -j 3 --out build/signoff/citime_after` and `signoff sim signoff/firdac.toml codes model -j 1 --out build/signoff/citime_codes_after` (nine runs of one code), on 1a5f386 with the changes of this entry in the working tree. The final working state was checked with `signoff sim signoff/firdac.toml step codes model mute residue -j 2 --out build/signoff/citime_final`. A deck "rerun by hand" is a copy of a run folder's run.sp, whose includes signoff has inlined, with `rusage all` at the end of its last control block, run with SPICE_USERINIT_DIR set to that run's spice folder, with the bench's figure script then run on the copy. Such a copy of an unchanged deck gave the same waves byte for byte as signoff's run. A codes chunk rerun by hand is the chunk's deck from the run's shared_runs folder with the same line added, and with benches/include/macro.sp as at 1a5f386 where the deck was written before the changes. CPU seconds are the user time of each ngspice process (/usr/bin/time). For the first run above they were sampled from /proc every 2 s instead. Other netgen and ngspice runs shared the machine for most of the day (load average 6 to 11), and it was nearly idle for about an hour, so CPU seconds from different hours differ by up to a third. The counts of time points and iterations do not depend on the load, and the rows marked "side by side" below ran in the same few minutes.
+
+**Where a whole-macro transient spends its time.** Each deck below was rerun by hand at tt from the runs before the changes. The load, factor and solve shares are ngspice's matrix times against its total analysis time.
+
+| Deck | Clocks | Time points | Accepted | Rejected | Accepted a clock | Iterations an accepted point | Operating point iterations | Load | Factor | Solve | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| step | 49 | 4181 | 3537 | 644 (15.4%) | 72 | 5.35 | 2720 (two) | 77% | 11% | 2.4% | 117 s |
+| codes chunk 3 to 5 | 96 | 8744 | 7355 | 1389 (15.9%) | 77 | 5.30 | 2720 (two) | 76% | 11% | 2.4% | 226 s |
+| residue, sample 1 | 29 | 2695 | 2286 | 409 (15.2%) | 79 | 5.23 | 2528 (two) | 77% | 11% | 2.3% | 80 s |
+| mute | 53 (40 clocked) | 4055 | 3465 | 590 (14.6%) | 65 | 4.94 | 431 (three) | 56% | 28% | 8.7% | 153 s |
+
+Three quarters of the time goes into loading the devices, about 5 ms an iteration. The rejected points are all rejections of the truncation error. `.option itl4=30` gave the same 644 rejections and the same samples, so no point was rejected for a Newton iteration that did not converge. The unmuted operating point fails plain Newton and dynamic gmin stepping and then converges by true gmin stepping in about 1360 iterations and 5 s. The fixture solves it twice, in its own `op` and at the start of `run`. The mute deck, on the default solver, spends 28% of its time in factoring and 8.7% in solving, against 11% and 2.4% with KLU in the other decks.
+
+**Solver and step options on the step deck.** Each setting was added to a copy of the step deck at tt and rerun by hand. The reference is the same deck with `.option trtol=1`. The rows ran three at a time at different hours, so their CPU seconds compare only roughly.
+
+| Setting | Time points | Transient iterations | CPU | shape_error_pct | Largest sample against trtol=1 |
+|---|---|---|---|---|---|
+| as it is | 4181 | 18910 | 117 s | 0.000963 (printed 0.0010) | 4.0 uV |
+| `trtol=1` | 10272 | 38989 | 204 s | 0.000877 | |
+| `noopiter` | 4181 | 18910 | 113 s | 0.000963 | 4.0 uV (the same samples) |
+| `itl4=30` | 4181 | 18910 | 114 s | 0.000963 | 4.0 uV (the same samples) |
+| `trtol=8` | 4051 | 18223 | 108 s | 0.001455 | 10.1 uV |
+| `trtol=10` | 3575 | 17038 | 104 s | 0.001577 | 9.1 uV |
+| `chgtol=1e-13` | 2894 | 15295 | 94 s | 0.001472 | 9.3 uV |
+| `reltol=2e-3` | 3254 | 15733 | 92 s | 0.005270 | 40.7 uV |
+| `method=gear` | 6864 | 27933 | 159 s | 0.001324 | 7.1 uV |
+| maximum step 20 ns | 4120 | 18798 | 112 s | 0.000938 | 3.9 uV |
+| maximum step 5 ns | 4387 | 19537 | 110 s | 0.000931 | 4.3 uV |
+| `bypass=1` | | | | stopped, "the reference gate moved during the run" | |
+
+The deck as it is lies within 4 uV of the tight reference. Every setting that saves more than a few percent of the iterations doubles that distance and moves the printed figure from 0.0010 to 0.0013 to 0.0053 %FS, so none was adopted. A maximum step of 20 ns saves 0.6% of the iterations and moves the printed figure to 0.0009. `noopiter` saves only the 202 iterations of the failing plain Newton attempts. The operating point alone, solved with `gminsteps` of 5, 10 or 20 (gmin stepping of the older kind, which failed and fell back to source stepping), with `noopiter gminsteps=10`, or with `gminsteps=0` (source stepping only), took 1910, 1967, 1984, 1866 and 1708 iterations against the default's 1360, for the same solution to nine digits.
+
+**KLU for the mute transient.** The mute deck keeps the default solver because KLU failed its operating point with the reference stopped (see Delay line and clock generator drawn, Leakage point without the reference). Both of its operating points still use the default solver, and the deck now sets `option klu` in its control block just before `run`, whose own operating point has the reference on and converges with KLU. Rerun by hand at tt, it took the same 4055 points and 17,124 transient iterations, its factor time fell from 48.7 to 13.1 s and its solve time from 15.1 to 2.8 s, and the figures were the same to six digits. Side by side at tt it took 85 s against 122 s.
+
+| Corner | step_mv before | after | release_peak_mv before | after | idd_ua before | after | leak_ua before | after | CPU before | after |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.204128 | 0.204128 | 0.213109 | 0.213109 | 227.507 | 227.507 | 0.024978 | 0.024978 | 140 s | 95 s |
+| ss_cold | 0.148832 | 0.148831 | 0.155430 | 0.155429 | 227.294 | 227.294 | 0.006173 | 0.006173 | 139 s | 92 s |
+| ff_hot | 0.045013 | 0.045013 | 0.047251 | 0.047156 | 231.949 | 231.949 | 4.249270 | 4.249270 | 137 s | 90 s |
+
+The figures are given to six digits from the runs' waves (build/signoff/citime_base and citime_after). The release peak at ff_hot moved by 0.1 uV, against a tolerance of 2 uV, and its printed figure went from 0.0473 to 0.0472 mV because it lay on a rounding boundary.
+
+**KLU for the clock generator's decks.** Not adopted. The release and clock_load decks run with `.option trtol=1` on the default solver. With `.option klu` the release deck at ff_hot gave a gap of 0.7838 to 0.8352 ns against 0.7838 to 0.8354 ns, in 293 s against 349 s at a different hour, and clock_load at tt gave 1.2270 and 1.2495 ns against 1.2253 and 1.2454 ns, in 18 s against 20 s (copies of the decks of `signoff sim signoff/clock_gen.toml release clock_load -j 2 --out build/signoff/citime_clock_base`). The solver's rounding moves the step sequence of these decks and so their figures, and both run beside the core's netlist matches, off the critical path.
+
+**Residue resumed from the muted line.** The residue deck used to flush the line for 21 clocks from the unmuted operating point and read the frame after. Muted, the line already holds the state of 50% frames after their second one, which is the pattern that the mute pulls hold (see Mute). The deck now starts muted, releases mute at 10 ns while clk is low, 20 ns before the first rising edge, resumes the stream with two ones, and reads one frame from clock 12. The muted operating point converges by dynamic gmin stepping in about 200 iterations. Sample 1 rerun by hand took 8658 iterations against 14,477, and side by side 32 s against 65 s. The 30 mismatch samples at tt took 1406 CPU-s against 2249 CPU-s in the runs before and after.
+
+| Sample | carrier_dbfs before | after | Change (dB) | CPU before | CPU after |
+|---|---|---|---|---|---|
+| 1 | -54.712 | -54.701 | +0.011 | 72 s | 48 s |
+| 2 | -55.684 | -55.675 | +0.009 | 66 s | 47 s |
+| 3 | -54.739 | -54.724 | +0.015 | 74 s | 48 s |
+| 4 | -55.026 | -55.031 | -0.005 | 63 s | 47 s |
+| 5 | -54.068 | -54.030 | +0.038 | 64 s | 48 s |
+| 6 | -52.897 | -52.871 | +0.025 | 65 s | 46 s |
+| 7 | -53.766 | -53.750 | +0.017 | 76 s | 49 s |
+| 8 | -54.755 | -54.670 | +0.085 | 83 s | 48 s |
+| 9 | -53.435 | -53.424 | +0.011 | 80 s | 48 s |
+| 10 | -56.176 | -56.172 | +0.004 | 76 s | 51 s |
+| 11 | -54.251 | -54.231 | +0.019 | 76 s | 48 s |
+| 12 | -53.518 | -53.502 | +0.016 | 72 s | 50 s |
+| 13 | -54.496 | -54.473 | +0.023 | 81 s | 52 s |
+| 14 | -54.264 | -54.239 | +0.025 | 78 s | 48 s |
+| 15 | -56.539 | -56.516 | +0.024 | 76 s | 47 s |
+| 16 | -54.002 | -54.001 | +0.001 | 84 s | 45 s |
+| 17 | -54.998 | -54.982 | +0.016 | 74 s | 48 s |
+| 18 | -53.825 | -53.811 | +0.015 | 79 s | 47 s |
+| 19 | -53.880 | -53.853 | +0.027 | 82 s | 40 s |
+| 20 | -53.809 | -53.796 | +0.013 | 75 s | 41 s |
+| 21 | -54.641 | -54.651 | -0.010 | 77 s | 46 s |
+| 22 | -54.276 | -54.285 | -0.009 | 79 s | 41 s |
+| 23 | -53.046 | -53.034 | +0.012 | 79 s | 42 s |
+| 24 | -55.333 | -55.353 | -0.020 | 78 s | 44 s |
+| 25 | -53.856 | -53.831 | +0.024 | 76 s | 47 s |
+| 26 | -54.894 | -54.701 | +0.193 | 75 s | 46 s |
+| 27 | -54.338 | -54.317 | +0.021 | 77 s | 48 s |
+| 28 | -55.384 | -55.409 | -0.025 | 74 s | 52 s |
+| 29 | -53.714 | -53.867 | -0.152 | 70 s | 48 s |
+| 30 | -54.482 | -54.482 | -0.000 | 71 s | 47 s |
+
+The row's figure, the highest sample, went from -52.897 to -52.871 dBFS (sample 6 in both runs). Every sample stayed within the tolerance of 0.2 dB, but samples 26 and 29 came close, so sample 26 was studied further. On one run the figure moves in steps of about 0.2 dB as the window moves. In a copy of the new deck run to clock 52, the frames read from clocks 7 to 12 gave -54.67 to -54.70 dBFS, from clocks 13 to 40 -54.87 to -54.89 dBFS and from clocks 41 to 44 -54.84 dBFS. With `.option trtol=1` the frames of the new deck from clocks 4 to 12 gave -56.55 to -56.59 dBFS and the old deck -56.53 dBFS. So the two starts agree within 0.05 dB once the step control is tight, the new deck has settled by clock 4, and the spread between them at the default tolerance is the step control's own. The default tolerance reads the carrier about 1.7 dB high, on the safe side of the -40 dBFS limit.
+
+Sample 1 and sample 6, rerun by hand with the window from clock 8, 12 and 16, gave -54.747, -54.701 and -54.711 dBFS and -52.871, -52.871 and -52.878 dBFS, against -54.712 and -52.897 dBFS before. Clock 12 was kept.
+
+**Mute source in each deck.** The mute source and its 200 Ohm moved out of benches/include/macro.sp into each deck that includes it: benches/include/step.sp, benches/residue.sp and the codes decks that benches/macro_runs.tcl writes. The step waves at tt, ss_cold and ff_hot after the move were the same byte for byte as before (build/signoff/citime_base against citime_after), and so were the waves of all nine codes chunks at the three corners, rerun by hand with the new decks against the run before the changes.
+
+**Nine codes in nine runs.** Not adopted. Each code ran as its own transient of 32 clocks from the operating point, beside the others (`signoff sim signoff/firdac.toml codes model -j 1 --out build/signoff/citime_codes_after`).
+
+| Corner | line_error_pct before | nine runs | error_pct before | nine runs | idd_ua before | nine runs |
+|---|---|---|---|---|---|---|
+| tt | 0.054041 | 0.053562 | 0.0586 | 0.0584 | 251.124 | 251.418 |
+| ss_cold | 0.093028 | 0.087896 | 0.1082 | 0.0988 | 248.406 | 248.608 |
+| ff_hot | 0.035838 | 0.036076 | 0.0360 | 0.0360 | 259.465 | 259.095 |
+
+Codes 0, 3 and 6, which open their chunks, gave the same levels. The others moved by up to 26 uV at tt, 75 uV at ss_cold (code 7) and 10 uV at ff_hot, and at ss_cold the line error moved by 0.0051 %FS, against a tolerance of 0.002 %FS. The settled levels depend on the step control more than that. Code 2 at tt, played for 96 clocks from the operating point, read -199.901 mV in the frame from clock 24 and -199.874 mV in every frame from clock 32 on, because the frame from clock 24 holds one clock whose falling edge lay 1.7 to 2.8 mV off for about 20 ns. With `.option trtol=1` the same frame read -199.720 mV. A split that changes what comes before a code therefore moves its level by tens of microvolts whichever way it is split. At tt the nine runs took 140,160 iterations and 25,805 points against 123,232 and 25,705 for the three chunks, 14% more iterations for the six extra pairs of operating points, and 612 CPU-s against 606 CPU-s within the same hour. The longest run would fall from one chunk of 96 clocks (about 200 CPU-s) to one code of 32 clocks (about 70 CPU-s). The benches of the macro's run keep the 8 cores busy for their whole stretch (see CI time with the macro assembled), so that stretch ends when the work ends, not when the longest run ends, and the split would only add work.
+
+**CPU seconds of each bench.** From the runs before and after the changes, named above, at the load that each met.
+
+| Bench | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| step | 110 s | 113 s | 105 s | 103 s | 97 s | 97 s |
+| codes (three chunks) | 654 s | unchanged decks | 625 s | unchanged decks | 627 s | unchanged decks |
+| model, block deck | 10.9 s | 8.9 s | 9.3 s | 8.9 s | 7.0 s | 6.4 s |
+| mute | 140 s | 95 s | 139 s | 92 s | 137 s | 90 s |
+| residue, 30 samples | 2249 s | 1406 s | | | | |
+
+The step and codes decks are unchanged but for the place of the mute source, so their cost is the same. The macro's four transient benches took 4885 CPU-s before and about 3903 CPU-s after, 16 CPU-min less. On 8 cores that should shorten the benches of the macro's run by about 2 min, which a CI run has yet to show.
+
+## Second channel
+
+The slices are written by analog/slices.tcl into analog/slices.spice: 44 delay stages, one slice_tails block and the dummy stage load after stage 44. Tap k's tail is three series segments of c(k) parallel 0.5/20 um fingers, written as three device lines with m and mult set to c(k). The writer stops unless the coefficients sum to 2550, are symmetric and hold 1275 units high in the muted pattern. Every switch carries the first channel's current per square, one 0.42/0.5 um finger per five units. The tails of 10, 15, 60 and 85 units are whole numbers of such fingers and keep L = 0.5 um. Every other tail gets one finger more, lengthened on the 5 nm grid so that the density stays within 0.5%, from 0.510 um at the 44- and 88-unit taps to 0.835 um at the 3- and 6-unit taps. Every new size gave an operating point through the kit's combined models at tt, ss_cold and ff_hot.
+
+The second channel's transients run on the core with the first channel's taps held at 1 to 10 high, one clock generator, the slices and stereo_load (benches/include/channel2.sp and channel2_dut.sp). Its static rows run on the core and slice_tails with every tap on a source (benches/include/stereo_static.sp). slice_tails is no cell of the configuration, so the static decks include analog/slices.spice themselves.
+
+**Tail drains.** With every tap of both channels high, the first channel's drains sat at 977.5 mV at tt, 771.0 mV at ss_cold and 1199.4 mV at ff_hot. The slices' drains on 0.5 um switches sat at the same potentials, and the lengthened switches sat higher, most at the 0.835 um switches of taps 1, 2, 43 and 44 (+20.5, +29.2 and +15.0 mV at the three corners). The row tail_drain_match holds the largest difference at 50 mV.
+
+**Line state after the operating point.** The slices' master nodes are undriven at the operating point, and leakage leaves them near 0.81 V at ss_cold, 0.08 to 0.58 V at ff_hot and 0.85 to 0.90 V at tt. The line therefore does not start holding ones, as the first channel's does, and at tt the stage inverters conduct and the supply reads 1.19 mA at the operating point. Every bench of the second channel flushes the line for 48 clocks, which clears it at every corner.
+
+**Known answers at the 20-tap timing.** The step and codes scripts scale each error to the measured step or endpoint span, as the first channel's do. On an ideal 44-tap wave a step after 24 clocks of zeros into a line of ones reads 52.94 %FS, and five codes of 32 clocks, each on its own line, read 4.657 %FS. The tests hold those readings, and the scripts refuse both timings. Against the ideal full scale, the 24-clock step reads 43.1 %FS, and the nine codes played one after another from a line of zeros give 1.41 %FS.
+
+**Residue from tap currents.** The tap_residue bench solves 46 operating points, all ones and all zeros for the swing and then each tap alone, whose current is read in outn2. The figure script passes those currents through a 50% stream of 8-clock frames and takes the 1.536 MHz component of the output held for each clock, against a 400 mV sine scaled by the measured swing. The ideal 44 coefficients give -68.36 dBFS and the first channel's 20 give -54.38 dBFS. The clock samples alone, without the hold, give -68.13 and -54.15 dBFS, 0.22 dB higher (sin(pi/8)/(pi/8)). The held figure is kept, because the residue transient measures the held output too. outn2 carries 0.86 to 1.2 nA at all zeros at every corner, 0.4% of tap 1. Read into every tap, it moved the nominal residue at tt from -68.38 to -68.03 dBFS, so the script takes the all-zeros reading off each tap.
+
+**Two-channel trim.** trim/trim.tcl takes `-channels 2` and then reads ones2 and zeros2 beside code, ones and zeros. It trims the mean of the two swings and stops when a channel's reading is missing, or when a reading of a second channel appears on a mono part. A part whose channels swing 0.848 V and 0.832 V at code 64 gets code 80, where either channel alone would give 83 or 77.
+
+**Gain match without the source offset.** Both gain rows and trim2 return the slices' tails to vss with no offset from the core's source rails, because the redrawn source return that computes that offset is not built. Their figures hold the match of the devices and the loads alone, and signoff/pending says so.
+
+**Crosstalk read on a held gate line.** The first crosstalk bench held the gate line at its operating point with a source and read the mean current that the playing taps kicked into it, resampled on a 0.5 ns step. It gave 42.7 nA at 4/8 against under 6 nA at 0/8 and 8/8, 0.17 %FS against the 0.01 %FS row. The gate line is capacitive, so with periodic terminal voltages its mean current must be zero, and the 42.7 nA was the resampling, which misses most of the charge of the narrow spikes. The bench now leaves the gate line free and reads the other channel's all-ones output over the last frame, with the currents written at the simulator's own points. The gate line settles with a time constant of about 3.5 us on the mono core (a pole near 45 kHz in an AC run of its impedance, 6.4 kOhm at DC), and the run is far shorter, so the figure holds the ripple that the other channel's tails see at once, and not the slow part of the shift through M_ref, which works against it because M_ref and the tails share one geometry.
+
+**Stereo supply current.** Each crosstalk run at 4/8 draws the current of the one channel that plays and the tails of both, which draw the same current at every code. The bench reads the tails' current in a 0 V source in the loads' supply, and gives the stereo macro's current as both runs' vdd currents less the tails once, plus the reference. A first version took the tails from the operating point, where the slices' undriven stages drew 1.2 mA. The first bench ran the whole stereo macro, and its run at 4/8 on both channels drew 471.2 uA. The split runs of the same netlists at tt give 470.9 uA (429.0 and 421.9 uA at the vdd pin, 405.0 uA in the tails). The six whole-stereo runs of 64 clocks took 51.8 CPU-min with signoff's netlist matches of the core, and the six split runs of 40 and 64 clocks took 18.8 CPU-min.
+
+**Release into the slices.** The release bench into the slices first held the core and the loads beside the generator, and one run at ff_hot took about 17 CPU-min. The phase lines see only the stages' gates, so the deck now holds the tails off and the outputs at vdd without the core, and the run takes about 12 CPU-min.
