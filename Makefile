@@ -44,10 +44,10 @@ unit: tools
 # Run the configurations side by side, each printing its report when it ends
 # The core's netlist match takes minutes in each run, so running them one after the
 # other would double the wall time. The macro's benches wait for its matches, so the runs
-# with short checks, and their faults, run at a lower priority and leave netgen its cores. The
-# stereo run matches no core but holds the longest benches, so it keeps its priority.
+# that hold no core's extraction, with their faults, run at a lower priority and leave netgen
+# its cores.
 RUNS_OF_CONFIGS := $(CONFIGS:signoff/%.toml=run-%)
-FULL_PRIORITY := firdac dac_core macro firdac_stereo
+FULL_PRIORITY := firdac dac_core macro
 .PHONY: $(RUNS_OF_CONFIGS)
 
 signoff: extract

@@ -206,7 +206,7 @@ The plan of the second channel was reviewed before it was built, by running the 
      - The mono macro costs 1.55 to 1.75 s of one thread a clock. The first channel's benches stretched to a whole stereo deck of about 1450 devices would add about 350 CPU-min to CI.
      - serious
      - The second channel's transients run on the core with the first channel's taps static, one clock generator, the slices and the stereo loads. The five codes run side by side, the residue under mismatch comes from DC runs of the tap currents, and the runs with both channels are read at tt.
-     - the CPU time of each bench and configuration in the design notes (CI time with the second channel), and CI's wall time
+     - the CPU time of each bench and configuration in the design notes (Cheaper whole-macro benches, CI time with the second channel), and CI's wall time
    * - S3
      - In the drawn core every unit's source lands on one of four metal1 rails joined at one end. Slices returned to one point of vss would get 0.54 to 6.5 mV more gate drive than M_ref, +0.36% to +4.4% of gain, while every row stays green, because CI extracts capacitance only.
      - serious
@@ -216,7 +216,7 @@ The plan of the second channel was reviewed before it was built, by running the 
      - One load of res_high_po_2p85 has a mismatch sigma of 0.36%, so the ratio of the channels' swings has a sigma of 0.36%, and a trim from the mean of both leaves a channel outside ±0.5% on 2.2% of parts.
      - serious
      - Every load of both channels has four times the area (two series pairs of the mono load's resistor in parallel), all four in one cell, stereo_load, interleaved across the channels, with a gain-match limit of ±0.6%.
-     - ``gain_match`` and ``trim2`` (rows gain_match and trimmed_both_channels), 30 mismatch samples each
+     - ``gain_match`` (rows gain_match, 30 mismatch samples at tt, and gain_match_corners at every corner) and ``trim2`` (row trim2, 30 mismatch samples)
    * - S5
      - A port vg for the gate line would be a second port on the iref net, which LVS refuses without an ideal element and the merge cannot place.
      - moderate
