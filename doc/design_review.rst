@@ -205,7 +205,7 @@ The plan of the second channel was reviewed before it was built, by running the 
    * - S2
      - The mono macro costs 1.55 to 1.75 s of one thread a clock. The first channel's benches stretched to a whole stereo deck of about 1450 devices would add about 350 CPU-min to CI.
      - serious
-     - The second channel's transients run on the core with the first channel's taps static, one clock generator, the slices and the stereo loads. The five codes run side by side, the residue under mismatch comes from DC runs of the tap currents, and the runs with both channels are read at tt.
+     - The second channel's transients run on the core with the first channel's taps static, one clock generator, the slices and the stereo loads. The five codes run side by side, the residue under mismatch comes from DC runs of the tap currents, and crosstalk is read at tt with one channel playing at a time. CI holds the second channel's codes and mute at tt, and make stereo-corners runs them at ss_cold and ff_hot. The stereo configuration simulates the core's schematic, so it adds no netlist match of the core.
      - the CPU time of each bench and configuration in the design notes (Cheaper whole-macro benches, CI time with the second channel), and CI's wall time
    * - S3
      - In the drawn core every unit's source lands on one of four metal1 rails joined at one end. Slices returned to one point of vss would get 0.54 to 6.5 mV more gate drive than M_ref, +0.36% to +4.4% of gain, while every row stays green, because CI extracts capacitance only.

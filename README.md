@@ -20,7 +20,7 @@ The coefficients are the three-fold convolution of an 8-tap moving average with 
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone of d765edb, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every row simulates the drawn leaves from their extractions, the core from its merged extraction (build/merged/dac_core.spice) and the loads, the delay line and the clock generator from Magic's extraction of their layouts. The top level is drawn too, and the wires between the leaves reach these rows as the capacitors of build/extracted/firdac_wires.spice, which `make extract` writes with layout/wires.tcl from Magic's extraction of the top level's own paint, with the leaves taken out. That file holds each strap's capacitance to ground and to the top-level wires beside it, but not its coupling to the leaves' wiring under it, which only the row on the whole extracted macro below carries. The model row compares the real-number model, with its parameters from DC runs of the extracted core and loads at the same corner, with the nine settled codes of the whole macro. The mute rows hold the macro muted with the clock stopped low. The idle-channel row is the design's own, the noise at a static mid-scale pattern, where the reference's noise cancels. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model. All six configurations ended that run with SIGNOFF PASS. The stretch row gates nothing and stays listed in signoff/pending.
+The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in CI's `make test` on a clean clone of 3d1f0ac, at the corners tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Worst is the figure farthest towards the limit and Where names its corner. Every row simulates the drawn leaves from their extractions, the core from its merged extraction (build/merged/dac_core.spice) and the loads, the delay line and the clock generator from Magic's extraction of their layouts. The top level is drawn too, and the wires between the leaves reach these rows as the capacitors of build/extracted/firdac_wires.spice, which `make extract` writes with layout/wires.tcl from Magic's extraction of the top level's own paint, with the leaves taken out. That file holds each strap's capacitance to ground and to the top-level wires beside it, but not its coupling to the leaves' wiring under it, which only the row on the whole extracted macro below carries. The model row compares the real-number model, with its parameters from DC runs of the extracted core and loads at the same corner, with the nine settled codes of the whole macro. The mute rows hold the macro muted with the clock stopped low. The idle-channel row is the design's own, the noise at a static mid-scale pattern, where the reference's noise cancels. The trimmed drift is a stretch row and stays unmet until the loads' temperature coefficient is compensated. doc/datasheet.md gives every row with its minimum, typical and maximum, and the figures from the long records on the model. All seven configurations ended that run with SIGNOFF PASS. The stretch row gates nothing and stays listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in C
 | Nine settled duty codes, largest distance from the endpoint line, typical | at most 0.3 | 0.054 | %FS | tt | 0.054 | 0.054 | met |
 | Nine settled duty codes, largest distance from the endpoint line | at most 0.3 | 0.093 | %FS | ss_cold | 0.0358 | 0.093 | met |
 | Total supply current, vdd pin plus reference, 50% duty pattern | at most 500 | 251.12 | uA | tt | 251.12 | 251.12 | met |
-| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -52.897 | dBFS | tt sample 6 | -56.539 | -52.897 | met |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | at most -40 | -52.871 | dBFS | tt sample 6 | -56.516 | -52.871 | met |
 | Sigma over mean of the smallest coefficient's tail current | at most 0.05 | 0.0015529 |  | tt, sigma/mean of 30 samples | 0.0015529 | 0.0015529 | met |
 | Full-scale swing after trim against 800 mV, 1.8 V, 25 C | at least -0.5, at most 0.5 | -0.1915 | % | ff_hot temp=25 vdd=1.8 | -0.1915 | 0.1297 | met |
 | Full-scale swing after trim against 800 mV, at the supply limits, 25 C | at least -1, at most 1 | -0.2653 | % | ff_hot temp=25 vdd=1.62 | -0.2653 | 0.195 | met |
@@ -50,7 +50,7 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in C
 | Time from the reference's edge until the full scale stays within 0.1% of its final value | at most 60 | 43.932 | us | ff_hot | 42.685 | 43.932 | met |
 | Idle-channel SNR, 20 Hz to 20 kHz, unweighted, static mid-scale pattern (taps 1 to 10 high), from .noise, not the specification's all-ones dynamic range | at least 90 | 102.7 | dB | ss_cold | 102.7 | 103.67 | met |
 | Step from the settled 4/8 level to the muted output | at least -1, at most 1 | 0.2041 | mV | tt | 0.045 | 0.2041 | met |
-| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | at most 1 | 0.2131 | mV | tt | 0.0473 | 0.2131 | met |
+| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | at most 1 | 0.2131 | mV | tt | 0.0472 | 0.2131 | met |
 | Supply current of the muted macro with the clock stopped low, vdd pin plus reference | at most 235 | 231.95 | uA | ff_hot | 227.29 | 231.95 | met |
 | Supply current of the muted macro with the clock and the reference stopped | at most 10 | 4.2493 | uA | ff_hot | 0.0062 | 4.2493 | met |
 
@@ -116,7 +116,26 @@ The stereo macro's ports are the mono macro's and these three:
 | din2 | input | PWM bitstream of the second channel, launched at the rising edge of clk |
 | outp2, outn2 | output | loads to vdd, all ones gives v(outp2) - v(outn2) = +400 mV |
 
-STEREO_TABLE
+The second channel has a configuration of its own, signoff/firdac_stereo.toml, of kind models, because the slices, the stereo loads and the stereo top level are still schematics. It simulates the drawn clock generators and delay line from Magic's extraction and the core from its schematic, so that it adds no netlist match of the core, which the mono configurations hold extracted. Its rows are the design's own. The second channel's transients run on the core with the first channel's taps held static, one clock generator, the slices and the stereo loads. Its static rows run on the core and the slices' tails with every tap on a source, and crosstalk plays one channel at a time against the other's taps held at all ones. The step response holds at every corner. CI holds the codes and the mute of the second channel at tt, the release rows at ff_hot and the crosstalk and supply current at tt, and the gain match, the trim from the mean of both channels and the residue from the 44 tail currents over 30 fixed-seed mismatch samples at tt. Its planted fault crosses the switch gates of tap 30 in the slices, and the gain match at tt must miss. The table is its spec/table.md from the same CI run, which ended it with SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Step response of the second channel, largest error against the running sum of its 44 coefficients | at most 0.5 | 0.0002 | %FS | tt | 0.0002 | 0.0002 | met on the schematic |
+| Step response of the second channel, largest error against the running sum of its 44 coefficients | at most 0.5 | 0.0002 | %FS | tt | 0.0002 | 0.0002 | met on the schematic |
+| Settled duty codes 0/8, 2/8, 4/8, 6/8 and 8/8 of the second channel, largest distance from the endpoint line | at most 0.3 | 0.0214 | %FS | tt | 0.0214 | 0.0214 | met on the schematic |
+| Step of the second channel from the settled 4/8 level to the muted output | at least -1, at most 1 | -0.1597 | mV | tt | -0.1597 | -0.1597 | met on the schematic |
+| In-band peak of the second channel's output after mute is released into 50% frames, 20 kHz second-order low-pass | at most 1 | 0.1666 | mV | tt | 0.1666 | 0.1666 | met on the schematic |
+| Conduction gap between the slices' phases while mute is taken and released at every offset from the clock edges | at least 0.5, at most 3 | 0.6229 | ns | ff_hot | 0.6229 | 0.7072 | met on the schematic |
+| Phase pulses of the slices' generator that turn back before the far rail while mute is taken and released at every offset from the clock edges | at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
+| Change of either channel's all-ones output while the other plays 0/8, 4/8 and 8/8 | at most 0.01 | 0.00029 | %FS | tt | 0.00029 | 0.00029 | met on the schematic |
+| Supply current of the stereo macro, vdd pin plus reference, 50% duty on both channels | at most 520 | 488.22 | uA | tt | 488.22 | 488.22 | met on the schematic |
+| Time from the reference's edge until both channels' full scale stays within 0.1% of its final value | at most 120 | 70.53 | us | ff_hot | 68.594 | 70.53 | met on the schematic |
+| Dynamic range of the second channel, 20 Hz to 20 kHz, unweighted, static all-ones code, from .noise | at least 90 | 95.049 | dB | ss_cold | 95.049 | 96.628 | met on the schematic |
+| Largest difference between a slice's tail drain and the first channel's tail drains, all ones, code 64 | at most 50 | 27.529 | mV | ss_cold | 16.38 | 27.529 | met on the schematic |
+| Full-scale swing of the second channel over the first's, minus one, every mismatch sample | at least -0.6, at most 0.6 | -0.4214 | % | tt sample 20 | -0.4214 | 0.3138 | met on the schematic |
+| Full-scale swing of the second channel over the first's, minus one | at least -0.6, at most 0.6 | 0.0009 | % | ss_cold | 0.0003 | 0.0009 | met on the schematic |
+| Second channel's output at the 1.536 MHz carrier, 50% duty, every mismatch sample, from its 44 tail currents through the ideal response | at most -55 | -63.898 | dBFS | tt sample 14 | -74.3 | -63.898 | met on the schematic |
+| Full-scale swing of the worse channel after both are trimmed from their mean, against 800 mV, 1.8 V, 25 C, every mismatch sample | at least -0.5, at most 0.5 | -0.3278 | % | tt temp=25 vdd=1.8 sample 20 | -0.3278 | 0.2927 | met on the schematic |
 
 The slices, the stereo loads and the stereo top level are not drawn yet, and signoff/pending lists them with the second channel's model, the redrawn source return of the core and the source offset that the gain-match bench does not insert yet. make stereo-corners runs the second channel's codes and mute at ss_cold and ff_hot, outside CI, and the design notes give its figures.
 
@@ -130,7 +149,7 @@ Run the whole macro at typical (the core is drawn and extracted first, then the 
 make sim
 ```
 
-Run the tests of the project's own scripts while every block is drawn, the macro assembled and the core, the macro and the delay line extracted, then run `signoff run` on every configuration in `signoff/`, side by side (27 minutes on 8 cores in CI, see the design notes for the time of each step):
+Run the tests of the project's own scripts while every block is drawn, the macro assembled and the core, the macro and the delay line extracted, then run `signoff run` on every configuration in `signoff/`, side by side (36 minutes on 8 cores in CI, over the 30-minute aim, see the design notes for the time of each step):
 
 ```
 make test

@@ -59,7 +59,7 @@ The reference and the clock come from the SoC. The reference current charges the
 Every row below is a row of the specification or of the design's own, from the macro's sign-off configuration (signoff/firdac.toml), then three from the clock generator's, which drives the drawn delay line alone, and the last from the assembled macro's (signoff/macro.toml), at three corners: tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), with 30 fixed-seed mismatch samples at tt where a row asks for them. Min and Max are the least and greatest value over the corners, samples and supply or temperature points of the row. Typ is the value at tt, or the mean of its values at tt where there are several samples or both gap polarities, and stays empty for a row that tt gives at two supplies or two temperatures. The Netlist column tells where a figure comes from. "extracted blocks" means that every block is drawn and simulated from its extraction, the core from its merged extraction and the loads, the delay line and the clock generator from Magic's, with the top level's wires between them as the capacitors that `make extract` takes from the top level's own paint, and the model row compares the model with the whole macro on those blocks. "whole extracted macro" means the merged extraction of the assembled macro, in which every top-level strap also couples to the blocks' wiring under it.
 
 <!-- electrical characteristics, written by doc/datasheet.tcl -->
-Figures from the clean-clone CI run of d765edb (signoff run of signoff/firdac.toml, signoff/clock_gen.toml and signoff/macro.toml).
+Figures from the clean-clone CI run of 3d1f0ac (signoff run of signoff/firdac.toml, signoff/clock_gen.toml and signoff/macro.toml).
 
 | Parameter | Min | Typ | Max | Unit | Limit | Netlist |
 |---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Figures from the clean-clone CI run of d765edb (signoff run of signoff/firdac.to
 | Nine settled duty codes, largest distance from the endpoint line, typical | 0.054 | 0.054 | 0.054 | %FS | at most 0.3 | extracted blocks |
 | Nine settled duty codes, largest distance from the endpoint line | 0.0358 | 0.054 | 0.093 | %FS | at most 0.3 | extracted blocks |
 | Total supply current, vdd pin plus reference, 50% duty pattern | 251.1 | 251.1 | 251.1 | uA | at most 500 | extracted blocks |
-| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | -56.54 | -54.43 | -52.9 | dBFS | at most -40 | extracted blocks |
+| Output at the 1.536 MHz PWM carrier, 50% duty, every mismatch sample | -56.52 | -54.41 | -52.87 | dBFS | at most -40 | extracted blocks |
 | Sigma over mean of the smallest coefficient's tail current | 0.001553 | 0.001553 | 0.001553 |  | at most 0.05 | extracted blocks |
 | Full-scale swing after trim against 800 mV, 1.8 V, 25 C | -0.1915 | 0.1297 | 0.1297 | % | at least -0.5, at most 0.5 | extracted blocks |
 | Full-scale swing after trim against 800 mV, at the supply limits, 25 C | -0.2653 |  | 0.195 | % | at least -1, at most 1 | extracted blocks |
@@ -89,7 +89,7 @@ Figures from the clean-clone CI run of d765edb (signoff run of signoff/firdac.to
 | Time from the reference's edge until the full scale stays within 0.1% of its final value | 42.69 | 42.69 | 43.93 | us | at most 60 | extracted blocks |
 | Idle-channel SNR, 20 Hz to 20 kHz, unweighted, static mid-scale pattern (taps 1 to 10 high), from .noise, not the specification's all-ones dynamic range | 102.7 | 103.3 | 103.7 | dB | at least 90 | extracted blocks |
 | Step from the settled 4/8 level to the muted output | 0.045 | 0.2041 | 0.2041 | mV | at least -1, at most 1 | extracted blocks |
-| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | 0.0473 | 0.2131 | 0.2131 | mV | at most 1 | extracted blocks |
+| In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | 0.0472 | 0.2131 | 0.2131 | mV | at most 1 | extracted blocks |
 | Supply current of the muted macro with the clock stopped low, vdd pin plus reference | 227.3 | 227.5 | 231.9 | uA | at most 235 | extracted blocks |
 | Supply current of the muted macro with the clock and the reference stopped | 0.0062 | 0.025 | 4.249 | uA | at most 10 | extracted blocks |
 | Conduction gap between the ph1 and ph2 transmission gates into the drawn delay line, both polarities, each clock edge | 0.7959 | 1.235 | 2.097 | ns | at least 0.5, at most 3 | extracted blocks |

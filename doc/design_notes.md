@@ -311,7 +311,7 @@ The critical path is still the macro's sign-off run, 12.9 min of netlist matches
 
 The whole-macro benches of signoff/firdac.toml were measured and made cheaper without moving their figures beyond a stated tolerance. The step and codes decks give the same waves as before. The mute bench solves its transient with KLU, and the residue bench resumes 50% frames from the muted line instead of flushing the line for 21 clocks. The codes bench still plays three chunks of three codes, because nine runs of one code moved the ss_cold figures.
 
-**How the figures were taken.** Every run was made on this 8-core machine with at most three ngspice processes at once, each on one thread. The runs before the changes were `signoff sim signoff/firdac.toml step mute residue -j 3 --out build/signoff/citime_base` and `signoff sim signoff/firdac.toml codes model -j 1 --out build/signoff/citime_codes_base`, on 1a5f386 as committed for every file that these benches read. The runs after them were `signoff sim signoff/firdac.toml step mute residue -j 3 --out build/signoff/citime_after` and `signoff sim signoff/firdac.toml codes model -j 1 --out build/signoff/citime_codes_after` (nine runs of one code), on 1a5f386 with the changes of this entry in the working tree. The final working state was checked with `signoff sim signoff/firdac.toml step codes model mute residue -j 2 --out build/signoff/citime_final`. A deck "rerun by hand" is a copy of a run folder's run.sp, whose includes signoff has inlined, with `rusage all` at the end of its last control block, run with SPICE_USERINIT_DIR set to that run's spice folder, with the bench's figure script then run on the copy. Such a copy of an unchanged deck gave the same waves byte for byte as signoff's run. A codes chunk rerun by hand is the chunk's deck from the run's shared_runs folder with the same line added, and with benches/include/macro.sp as at 1a5f386 where the deck was written before the changes. CPU seconds are the user time of each ngspice process (/usr/bin/time). For the first run above they were sampled from /proc every 2 s instead. Other netgen and ngspice runs shared the machine for most of the day (load average 6 to 11), and it was nearly idle for about an hour, so CPU seconds from different hours differ by up to a third. The counts of time points and iterations do not depend on the load, and the rows marked "side by side" below ran in the same few minutes.
+**How the figures were taken.** Every run was made on this 8-core machine with at most three ngspice processes at once, each on one thread. The runs before the changes were `signoff sim signoff/firdac.toml step mute residue -j 3 --out build/signoff/citime_base` and `signoff sim signoff/firdac.toml codes model -j 1 --out build/signoff/citime_codes_base`, on 1a5f386 as committed for every file that these benches read. The runs after them were `signoff sim signoff/firdac.toml step mute residue -j 3 --out build/signoff/citime_after` and `signoff sim signoff/firdac.toml codes model -j 1 --out build/signoff/citime_codes_after` (nine runs of one code), on 1a5f386 with the changes of this entry in the working tree. The final working state, which cb39d7a holds for every file that these benches read, was checked with `signoff sim signoff/firdac.toml step codes model mute residue -j 2 --out build/signoff/citime_final`. A deck "rerun by hand" is a copy of a run folder's run.sp, whose includes signoff has inlined, with `rusage all` at the end of its last control block, run with SPICE_USERINIT_DIR set to that run's spice folder, with the bench's figure script then run on the copy. Such a copy of an unchanged deck gave the same waves byte for byte as signoff's run. A codes chunk rerun by hand is the chunk's deck from the run's shared_runs folder with the same line added, and with benches/include/macro.sp as at 1a5f386 where the deck was written before the changes. CPU seconds are the user time of each ngspice process (/usr/bin/time). For the first run above they were sampled from /proc every 2 s instead. Other netgen and ngspice runs shared the machine for most of the day (load average 6 to 11), and it was nearly idle for about an hour, so CPU seconds from different hours differ by up to a third. The counts of time points and iterations do not depend on the load, and the rows marked "side by side" below ran in the same few minutes.
 
 **Where a whole-macro transient spends its time.** Each deck below was rerun by hand at tt from the runs before the changes. The load, factor and solve shares are ngspice's matrix times against its total analysis time.
 
@@ -324,7 +324,7 @@ The whole-macro benches of signoff/firdac.toml were measured and made cheaper wi
 
 Three quarters of the time goes into loading the devices, about 5 ms an iteration. The rejected points are all rejections of the truncation error. `.option itl4=30` gave the same 644 rejections and the same samples, so no point was rejected for a Newton iteration that did not converge. The unmuted operating point fails plain Newton and dynamic gmin stepping and then converges by true gmin stepping in about 1360 iterations and 5 s. The fixture solves it twice, in its own `op` and at the start of `run`. The mute deck, on the default solver, spends 28% of its time in factoring and 8.7% in solving, against 11% and 2.4% with KLU in the other decks.
 
-**Solver and step options on the step deck.** Each setting was added to a copy of the step deck at tt and rerun by hand. The reference is the same deck with `.option trtol=1`. The rows ran three at a time at different hours, so their CPU seconds compare only roughly.
+**Solver and step options on the step deck.** Each setting was added to a copy of the step deck at tt of build/signoff/citime_base and rerun by hand. The reference is the same deck with `.option trtol=1`. The rows ran three at a time at different hours, so their CPU seconds compare only roughly.
 
 | Setting | Time points | Transient iterations | CPU | shape_error_pct | Largest sample against trtol=1 |
 |---|---|---|---|---|---|
@@ -341,9 +341,9 @@ Three quarters of the time goes into loading the devices, about 5 ms an iteratio
 | maximum step 5 ns | 4387 | 19537 | 110 s | 0.000931 | 4.3 uV |
 | `bypass=1` | | | | stopped, "the reference gate moved during the run" | |
 
-The deck as it is lies within 4 uV of the tight reference. Every setting that saves more than a few percent of the iterations doubles that distance and moves the printed figure from 0.0010 to 0.0013 to 0.0053 %FS, so none was adopted. A maximum step of 20 ns saves 0.6% of the iterations and moves the printed figure to 0.0009. `noopiter` saves only the 202 iterations of the failing plain Newton attempts. The operating point alone, solved with `gminsteps` of 5, 10 or 20 (gmin stepping of the older kind, which failed and fell back to source stepping), with `noopiter gminsteps=10`, or with `gminsteps=0` (source stepping only), took 1910, 1967, 1984, 1866 and 1708 iterations against the default's 1360, for the same solution to nine digits.
+The deck as it is lies within 4 uV of the tight reference. Every setting that saves more than a few percent of the iterations doubles that distance or more and moves the printed figure from 0.0010 to between 0.0015 and 0.0053 %FS, and `method=gear` takes 48% more iterations and gives 0.0013 %FS, so none was adopted. A maximum step of 20 ns saves 0.6% of the iterations and moves the printed figure to 0.0009. `noopiter` saves only the 202 iterations of the failing plain Newton attempts. The operating point alone, solved with `gminsteps` of 5, 10 or 20 (gmin stepping of the older kind, which failed and fell back to source stepping), with `noopiter gminsteps=10`, or with `gminsteps=0` (source stepping only), took 1910, 1967, 1984, 1866 and 1708 iterations against the default's 1360, for the same solution to nine digits.
 
-**KLU for the mute transient.** The mute deck keeps the default solver because KLU failed its operating point with the reference stopped (see Delay line and clock generator drawn, Leakage point without the reference). Both of its operating points still use the default solver, and the deck now sets `option klu` in its control block just before `run`, whose own operating point has the reference on and converges with KLU. Rerun by hand at tt, it took the same 4055 points and 17,124 transient iterations, its factor time fell from 48.7 to 13.1 s and its solve time from 15.1 to 2.8 s, and the figures were the same to six digits. Side by side at tt it took 85 s against 122 s.
+**KLU for the mute transient.** The mute deck keeps the default solver because KLU failed its operating point with the reference stopped (see Delay line and clock generator drawn, Leakage point without the reference). Both of its operating points still use the default solver, and the deck now sets `option klu` in its control block just before `run`, whose own operating point has the reference on and converges with KLU. Rerun by hand at tt, it took the same 4055 points and 17,124 transient iterations, its factor time fell from 48.7 to 13.1 s and its solve time from 15.1 to 2.8 s, and the figures were the same to six digits. Side by side at tt it took 85 s against 122 s. On the schematics (`signoff sim signoff/firdac.toml mute --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/signoff/citime_mute_schematic`, as the held-pattern fault runs it at tt) the figures were the same to six digits as those of the same decks rerun by hand without `option klu`, in 52 to 66 s against 88 to 97 s.
 
 | Corner | step_mv before | after | release_peak_mv before | after | idd_ua before | after | leak_ua before | after | CPU before | after |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -394,7 +394,7 @@ The row's figure, the highest sample, went from -52.897 to -52.871 dBFS (sample 
 
 Sample 1 and sample 6, rerun by hand with the window from clock 8, 12 and 16, gave -54.747, -54.701 and -54.711 dBFS and -52.871, -52.871 and -52.878 dBFS, against -54.712 and -52.897 dBFS before. Clock 12 was kept.
 
-**Mute source in each deck.** The mute source and its 200 Ohm moved out of benches/include/macro.sp into each deck that includes it: benches/include/step.sp, benches/residue.sp and the codes decks that benches/macro_runs.tcl writes. The step waves at tt, ss_cold and ff_hot after the move were the same byte for byte as before (build/signoff/citime_base against citime_after), and so were the waves of all nine codes chunks at the three corners, rerun by hand with the new decks against the run before the changes.
+**Mute source in each deck.** The mute source and its 200 Ohm moved out of benches/include/macro.sp into each deck that includes it: benches/include/step.sp, benches/residue.sp and the codes decks that benches/macro_runs.tcl writes. The step waves at tt, ss_cold and ff_hot after the move were the same byte for byte as before (build/signoff/citime_base against citime_after), and so were the waves of all nine codes chunks at the three corners, rerun by hand with the new decks against the run before the changes. tests/macro_runs_test.tcl now checks that the chunks play every code once and in order, and that their decks drive mute low and stop after their codes.
 
 **Nine codes in nine runs.** Not adopted. Each code ran as its own transient of 32 clocks from the operating point, beside the others (`signoff sim signoff/firdac.toml codes model -j 1 --out build/signoff/citime_codes_after`).
 
@@ -416,13 +416,15 @@ Codes 0, 3 and 6, which open their chunks, gave the same levels. The others move
 | mute | 140 s | 95 s | 139 s | 92 s | 137 s | 90 s |
 | residue, 30 samples | 2249 s | 1406 s | | | | |
 
-The step and codes decks are unchanged but for the place of the mute source, so their cost is the same. The macro's four transient benches took 4885 CPU-s before and about 3903 CPU-s after, 16 CPU-min less. On 8 cores that should shorten the benches of the macro's run by about 2 min, which a CI run has yet to show.
+The step and codes decks are unchanged but for the place of the mute source, so their cost is the same. The final run (`signoff sim signoff/firdac.toml step codes model mute residue -j 2 --out build/signoff/citime_final`) gave the figures of the runs before the changes for step, codes and model, with their waves the same byte for byte, and those of the runs after them for mute and residue, again byte for byte. It took step 84, 94 and 86 s, codes 516, 433 and 453 s, model's block deck 8.2, 8.7 and 5.5 s and mute 91, 91 and 84 s at tt, ss_cold and ff_hot, and 1215 s for the 30 residue samples, which shows how much the load moves the CPU seconds of the same decks. The macro's four transient benches took 4885 CPU-s before and about 3903 CPU-s after, 16 CPU-min less. On 8 cores that should shorten the benches of the macro's run by about 2 min, which a CI run has yet to show.
 
 ## Second channel
 
 The slices are written by analog/slices.tcl into analog/slices.spice: 44 delay stages, one slice_tails block and the dummy stage load after stage 44. Tap k's tail is three series segments of c(k) parallel 0.5/20 um fingers, written as three device lines with m and mult set to c(k). The writer stops unless the coefficients sum to 2550, are symmetric and hold 1275 units high in the muted pattern. Every switch carries the first channel's current per square, one 0.42/0.5 um finger per five units. The tails of 10, 15, 60 and 85 units are whole numbers of such fingers and keep L = 0.5 um. Every other tail gets one finger more, lengthened on the 5 nm grid so that the density stays within 0.5%, from 0.510 um at the 44- and 88-unit taps to 0.835 um at the 3- and 6-unit taps. Every new size gave an operating point through the kit's combined models at tt, ss_cold and ff_hot.
 
 The second channel's transients run on the core with the first channel's taps held at 1 to 10 high, one clock generator, the slices and stereo_load (benches/include/channel2.sp and channel2_dut.sp). Its static rows run on the core and slice_tails with every tap on a source (benches/include/stereo_static.sp). slice_tails is no cell of the configuration, so the static decks include analog/slices.spice themselves.
+
+**Schematic core in the stereo run.** The stereo configuration simulates the core from its schematic, so that it adds no netlist match of the core. The first channel's taps stand still in the second channel's benches, and before the slices' estimated wiring was added, codes2 at ss_cold and ff_hot gave 0.0407 and 0.0146 %FS and 444.44 and 458.04 uA on the schematic core (`make stereo-corners` at that state) as on the core's merged extraction (`signoff sim signoff/firdac_stereo.toml step2 codes2 --corner ss_cold,ff_hot -j 1` with the core's extracted key).
 
 **Tail drains.** With every tap of both channels high, the first channel's drains sat at 977.5 mV at tt, 771.0 mV at ss_cold and 1199.4 mV at ff_hot. The slices' drains on 0.5 um switches sat at the same potentials, and the lengthened switches sat higher, most at the 0.835 um switches of taps 1, 2, 43 and 44 (+20.5, +29.2 and +15.0 mV at the three corners). The row tail_drain_match holds the largest difference at 50 mV.
 
@@ -441,3 +443,31 @@ The second channel's transients run on the core with the first channel's taps he
 **Stereo supply current.** Each crosstalk run at 4/8 draws the current of the one channel that plays and the tails of both, which draw the same current at every code. The bench reads the tails' current in a 0 V source in the loads' supply, and gives the stereo macro's current as both runs' vdd currents less the tails once, plus the reference. A first version took the tails from the operating point, where the slices' undriven stages drew 1.2 mA. The first bench ran the whole stereo macro, and its run at 4/8 on both channels drew 471.2 uA. The split runs of the same netlists at tt give 470.9 uA (429.0 and 421.9 uA at the vdd pin, 405.0 uA in the tails). The six whole-stereo runs of 64 clocks took 51.8 CPU-min with signoff's netlist matches of the core, and the six split runs of 40 and 64 clocks took 18.8 CPU-min.
 
 **Release into the slices.** The release bench into the slices first held the core and the loads beside the generator, and one run at ff_hot took about 17 CPU-min. The phase lines see only the stages' gates, so the deck now holds the tails off and the outputs at vdd without the core, and the run takes about 12 CPU-min.
+
+## CI time with the second channel
+
+**First CI run of the second channel.** `bash .ci/run` on a clean clone of cb39d7a, with ../shared beside it, CI=true and an empty HOME, after `apt-get remove tcl iverilog verilator gnuplot-nox`, exited 2 in 36.5 min and 277.6 CPU-min, with 14 core-minutes idle. Another `signoff sim` of the macro's step, codes, model, mute and residue benches (2 runs at a time) shared the machine for its first 15 min or so. The five mono configurations ended with SIGNOFF PASS, and firdac_stereo with SIGNOFF FAIL, for two causes.
+
+- The configuration was of kind analog, which fails every row on a block with no layout, so twelve rows failed with "no layout yet; met on the schematic". A configuration whose blocks are still schematics is of kind models, as the macro's sign-off run was before its leaves were drawn, so firdac_stereo.toml is now of kind models with no Liberty view.
+- The stereo run had full priority, and its many transients shared the 8 cores with the core's netlist matches and the other runs (load average about 32). codes2 at tt did not end within its 12-minute budget, and release2 at ff_hot did not end within ngspice's 30-minute time-out, after 13 CPU-min in 27 min of wall time. The stereo run now has the lower priority of the runs that hold no core's extraction, its benches have budgets of 30 min, and patience = 3 triples every time-out.
+
+The rows that did run gave the figures of the working runs within their last digit. step2 read 0.0002 %FS at every corner, mute_step2 -0.1597 mV and mute_release2 0.1666 mV at tt, crosstalk 0.00029 %FS and the stereo supply current 488.22 uA at tt, stereo_powerup_settling 68.59 to 70.53 us, dynamic_range2 95.05 to 96.63 dB, tail_drain_match 16.38 to 27.53 mV, gain_match -0.4214 to +0.3138% over the 30 samples and +0.0003 to +0.0009% at the corners, carrier_residue2 -74.3 to -63.9 dBFS and trim2 -0.3278 to +0.2927%. The planted fault crossed_slice passed in 21 s.
+
+**Final CI run.** `bash .ci/run` on a clean clone of 3d1f0ac, set up as above with nothing else running, exited 0 in 36.2 min and 222.8 CPU-min, with 66.5 core-minutes idle. All seven configurations ended with SIGNOFF PASS. CI's aim of 30 minutes is missed, and signoff/pending says so.
+
+| Configuration | Ended after | Where its time went |
+|---|---|---|
+| packages, unit tests beside `make layout` and `make extract` | 1.5 min | |
+| dac_core | 9.0 min | DRC, LVS and pex of the core, rows, layout fault |
+| macro | 11.2 min | DRC, three matches that hold the core, macro_step, layout fault |
+| firdac | 23.0 min | two matches of the core, then the macro's benches |
+| delay_line | 23.0 min | DRC, LVS, line, held-pattern fault (lower priority) |
+| load | 25.9 min | DRC, LVS, row, the two faults of the top level (lower priority) |
+| clock_gen | 27.4 min | DRC, LVS, clock_load and release (lower priority) |
+| firdac_stereo | 36.1 min | the second channel's benches (lower priority), ended by release2 at ff_hot |
+
+The macro's sign-off run, which was the critical path, ended 4 min earlier than in the run of d765edb, because its mute and residue benches are cheaper. The stereo run's benches started at once, but at the lower priority they got little of the machine while the core's matches and the macro's benches ran. release2 at ff_hot, one 117-clock run with `.option trtol=1` on the 45-stage line, started at 1.5 min and ended last, alone for its last 8.7 min, which left 66.5 core-minutes idle. Run at once with the full machine, the second channel's benches are about 100 CPU-min: step2 about 6 CPU-min a corner, codes2 19.5 at tt, mute2 4, release2 16 to 19, stereo 14.7, the 30 samples of tap_residue 14, trim2 4 and gain_match 2, and the rest 1 or 2. A 44-stage line costs 2.3 times the mono macro's line a clock, because the slices hold about 1150 devices against the mono macro's 480, and every bench of the second channel plays at least 48 clocks more.
+
+The whole run took 222.8 CPU-min, so on 8 cores (240 core-minutes in 30 minutes) it can end within 30 minutes only if nearly every core is busy from start to end. The other six configurations had ended at 27.4 min. Ways to bring it back are to start the release run of the slices at full priority ahead of the rest, to read the 44 tail currents of the residue in one operating point instead of 46, and to draw and merge the slices, after which their extraction replaces the schematic line in every second-channel bench.
+
+**Second channel's codes and mute at the corners.** `make stereo-corners` on 3d1f0ac with the documents of this entry in the working tree ran codes2 and mute2 at ss_cold and ff_hot (build/stereo_corners/log, exit 0). codes2 read 0.037 %FS at ss_cold and 0.023 %FS at ff_hot (at most 0.3), with 460.45 and 478.38 uA at 4/8. mute2 read steps of -0.3328 and -0.1413 mV (within ±1 mV) and release peaks of 0.3471 and 0.1474 mV (at most 1 mV). CI holds these rows at tt.
