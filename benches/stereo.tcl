@@ -3,7 +3,6 @@
 source [file join [file dirname [info script]] macro_runs.tcl]
 
 namespace eval stereo {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable period 81.380208e-9
     variable start 11e-9
     variable frame 8
@@ -82,7 +81,6 @@ proc stereo::nodes {prefix count} {
 # at all ones by sources, because a line whose input stays high moves none of them.
 proc stereo::write_deck {path channel code} {
     global env
-    variable root
     variable period
     set clocks [clocks $channel]
     set lines [list "Stereo FIR-DAC, $channel channel at $code/8, the other at all ones" ""]
