@@ -426,23 +426,23 @@ The second channel's transients run on the core with the first channel's taps he
 
 **Schematic core in the stereo run.** The stereo configuration simulates the core from its schematic, so that it adds no netlist match of the core. The first channel's taps stand still in the second channel's benches, and before the slices' estimated wiring was added, codes2 at ss_cold and ff_hot gave 0.0407 and 0.0146 %FS and 444.44 and 458.04 uA on the schematic core (`make stereo-corners` at that state) as on the core's merged extraction (`signoff sim signoff/firdac_stereo.toml step2 codes2 --corner ss_cold,ff_hot -j 1` with the core's extracted key).
 
-**Tail drains.** With every tap of both channels high, the first channel's drains sat at 977.5 mV at tt, 771.0 mV at ss_cold and 1199.4 mV at ff_hot. The slices' drains on 0.5 um switches sat at the same potentials, and the lengthened switches sat higher, most at the 0.835 um switches of taps 1, 2, 43 and 44 (+20.5, +29.2 and +15.0 mV at the three corners). The row tail_drain_match holds the largest difference at 50 mV.
+**Tail drains.** With every tap of both channels high, the first channel's drains sat at 977.5 mV at tt, 771.0 mV at ss_cold and 1199.4 mV at ff_hot. The slices' drains on 0.5 um switches sat at the same potentials, and the lengthened switches sat higher, most at the 0.835 um switches of taps 1, 2, 43 and 44 (+20.5, +29.2 and +15.0 mV at the three corners). These come from an operating point of both channels' tails and switches into stereo_load on the core's merged extraction, with the taps on sources, outside the configuration, on the working tree before cb39d7a. The row tail_drain_match holds the largest difference at 50 mV, and the CI run of 3d1f0ac gave 16.38 to 27.53 mV.
 
-**Line state after the operating point.** The slices' master nodes are undriven at the operating point, and leakage leaves them near 0.81 V at ss_cold, 0.08 to 0.58 V at ff_hot and 0.85 to 0.90 V at tt. The line therefore does not start holding ones, as the first channel's does, and at tt the stage inverters conduct and the supply reads 1.19 mA at the operating point. Every bench of the second channel flushes the line for 48 clocks, which clears it at every corner.
+**Line state after the operating point.** The slices' master nodes are undriven at the operating point, and leakage leaves them near 0.81 V at ss_cold, 0.08 to 0.58 V at ff_hot and 0.85 to 0.90 V at tt. The line therefore does not start holding ones, as the first channel's does, and at tt the stage inverters conduct and the supply reads 1.19 mA at the operating point. These were read in the step2 runs of `signoff sim signoff/firdac_stereo.toml step2 --corner tt` and `signoff sim signoff/firdac_stereo.toml step2 codes2 --corner ss_cold,ff_hot -j 1` on the working tree before cb39d7a. Every bench of the second channel flushes the line for 48 clocks, which clears it at every corner.
 
 **Known answers at the 20-tap timing.** The step and codes scripts scale each error to the measured step or endpoint span, as the first channel's do. On an ideal 44-tap wave a step after 24 clocks of zeros into a line of ones reads 52.94 %FS, and five codes of 32 clocks, each on its own line, read 4.657 %FS. The tests hold those readings, and the scripts refuse both timings. Against the ideal full scale, the 24-clock step reads 43.1 %FS, and the nine codes played one after another from a line of zeros give 1.41 %FS.
 
-**Residue from tap currents.** The tap_residue bench solves 46 operating points, all ones and all zeros for the swing and then each tap alone, whose current is read in outn2. The figure script passes those currents through a 50% stream of 8-clock frames and takes the 1.536 MHz component of the output held for each clock, against a 400 mV sine scaled by the measured swing. The ideal 44 coefficients give -68.36 dBFS and the first channel's 20 give -54.38 dBFS. The clock samples alone, without the hold, give -68.13 and -54.15 dBFS, 0.22 dB higher (sin(pi/8)/(pi/8)). The held figure is kept, because the residue transient measures the held output too. outn2 carries 0.86 to 1.2 nA at all zeros at every corner, 0.4% of tap 1. Read into every tap, it moved the nominal residue at tt from -68.38 to -68.03 dBFS, so the script takes the all-zeros reading off each tap.
+**Residue from tap currents.** The tap_residue bench solves 46 operating points, all ones and all zeros for the swing and then each tap alone, whose current is read in outn2. The figure script passes those currents through a 50% stream of 8-clock frames and takes the 1.536 MHz component of the output held for each clock, against a 400 mV sine scaled by the measured swing. The ideal 44 coefficients give -68.36 dBFS and the first channel's 20 give -54.38 dBFS. The clock samples alone, without the hold, give -68.13 and -54.15 dBFS, 0.22 dB higher (sin(pi/8)/(pi/8)). The held figure is kept, because the residue transient measures the held output too. outn2 carries 0.86 to 1.2 nA at all zeros at every corner, 0.4% of tap 1. Read into every tap, it moved the nominal residue at tt from -68.38 to -68.03 dBFS, so the script takes the all-zeros reading off each tap. These nominal figures come from `signoff sim signoff/firdac_stereo.toml tap_residue --corner tt,ss_cold,ff_hot --samples 0 -j 1` on the working tree before cb39d7a, and the ideal ones from the figure script's tests.
 
-**Two-channel trim.** trim/trim.tcl takes `-channels 2` and then reads ones2 and zeros2 beside code, ones and zeros. It trims the mean of the two swings and stops when a channel's reading is missing, or when a reading of a second channel appears on a mono part. A part whose channels swing 0.848 V and 0.832 V at code 64 gets code 80, where either channel alone would give 83 or 77.
+**Two-channel trim.** trim/trim.tcl takes `-channels 2` and then reads ones2 and zeros2 beside code, ones and zeros. It trims the mean of the two swings and stops when a channel's reading is missing, or when a reading of a second channel appears on a mono part. A part whose channels swing 0.848 V and 0.832 V at code 64 gets code 80, where either channel alone would give 83 or 77 (a case of tests/trim_test.tcl).
 
 **Gain match without the source offset.** Both gain rows and trim2 return the slices' tails to vss with no offset from the core's source rails, because the redrawn source return that computes that offset is not built. Their figures hold the match of the devices and the loads alone, and signoff/pending says so.
 
-**Crosstalk read on a held gate line.** The first crosstalk bench held the gate line at its operating point with a source and read the mean current that the playing taps kicked into it, resampled on a 0.5 ns step. It gave 42.7 nA at 4/8 against under 6 nA at 0/8 and 8/8, 0.17 %FS against the 0.01 %FS row. The gate line is capacitive, so with periodic terminal voltages its mean current must be zero, and the 42.7 nA was the resampling, which misses most of the charge of the narrow spikes. The bench now leaves the gate line free and reads the other channel's all-ones output over the last frame, with the currents written at the simulator's own points. The gate line settles with a time constant of about 3.5 us on the mono core (a pole near 45 kHz in an AC run of its impedance, 6.4 kOhm at DC), and the run is far shorter, so the figure holds the ripple that the other channel's tails see at once, and not the slow part of the shift through M_ref, which works against it because M_ref and the tails share one geometry.
+**Crosstalk read on a held gate line.** The first crosstalk bench held the gate line at its operating point with a source and read the mean current that the playing taps kicked into it, resampled on a 0.5 ns step. In `signoff sim signoff/firdac_stereo.toml stereo --corner tt` on the working tree before cb39d7a it gave 42.7 nA at 4/8 against under 6 nA at 0/8 and 8/8, 0.17 %FS against the 0.01 %FS row. The gate line is capacitive, so with periodic terminal voltages its mean current must be zero, and the 42.7 nA was the resampling, which misses most of the charge of the narrow spikes. The bench now leaves the gate line free and reads the other channel's all-ones output over the last frame, with the currents written at the simulator's own points. The gate line settles with a time constant of about 3.5 us on the mono core (a pole near 45 kHz in an AC run of its impedance, 6.4 kOhm at DC), and the run is far shorter, so the figure holds the ripple that the other channel's tails see at once, and not the slow part of the shift through M_ref, which works against it because M_ref and the tails share one geometry.
 
 **Stereo supply current.** Each crosstalk run at 4/8 draws the current of the one channel that plays and the tails of both, which draw the same current at every code. The bench reads the tails' current in a 0 V source in the loads' supply, and gives the stereo macro's current as both runs' vdd currents less the tails once, plus the reference. A first version took the tails from the operating point, where the slices' undriven stages drew 1.2 mA. The first bench ran the whole stereo macro, and its run at 4/8 on both channels drew 471.2 uA. The split runs of the same netlists at tt give 470.9 uA (429.0 and 421.9 uA at the vdd pin, 405.0 uA in the tails). The six whole-stereo runs of 64 clocks took 51.8 CPU-min with signoff's netlist matches of the core, and the six split runs of 40 and 64 clocks took 18.8 CPU-min.
 
-**Release into the slices.** The release bench into the slices first held the core and the loads beside the generator, and one run at ff_hot took about 17 CPU-min. The phase lines see only the stages' gates, so the deck now holds the tails off and the outputs at vdd without the core, and the run takes about 12 CPU-min.
+**Release into the slices.** The release bench into the slices first held the core and the loads beside the generator, and one run at ff_hot (`signoff sim signoff/firdac_stereo.toml release2 --corner ff_hot`, before cb39d7a) took about 17 CPU-min. The phase lines see only the stages' gates, so the deck now holds the tails off and the outputs at vdd without the core, and the run took about 12 CPU-min, and 16.3 CPU-min once the slices carried their estimated wiring (`signoff sim signoff/firdac_stereo.toml release2 --corner ff_hot`, before cb39d7a). The wiring also narrowed the gap at ff_hot from 0.8365 to 0.6229 ns, against the row's 0.5 ns.
 
 ## CI time with the second channel
 
