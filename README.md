@@ -51,7 +51,7 @@ The table is signoff's spec/table.md from `signoff run signoff/firdac.toml` in C
 | Idle-channel SNR, 20 Hz to 20 kHz, unweighted, static mid-scale pattern (taps 1 to 10 high), from .noise, not the specification's all-ones dynamic range | at least 90 | 102.7 | dB | ss_cold | 102.7 | 103.67 | met |
 | Step from the settled 4/8 level to the muted output | at least -1, at most 1 | 0.2041 | mV | tt | 0.045 | 0.2041 | met |
 | In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | at most 1 | 0.2131 | mV | tt | 0.0472 | 0.2131 | met |
-| Supply current of the muted macro with the clock stopped low, vdd pin plus reference | at most 235 | 231.95 | uA | ff_hot | 227.29 | 231.95 | met |
+| Supply current of the muted macro with the clock stopped low, vdd pin plus reference, code 64 | at most 235 | 231.95 | uA | ff_hot | 227.29 | 231.95 | met |
 | Supply current of the muted macro with the clock and the reference stopped | at most 10 | 4.2493 | uA | ff_hot | 0.0062 | 4.2493 | met |
 
 The drawn core has a configuration of its own, signoff/dac_core.toml, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS and the extraction of dac_core, and holds the core alone at tt, ss_cold, ff_hot and sf_cold (sf, 1.62 V, 0 C) to two rows of the design's own. In the same CI run it passed DRC with no error, LVS and its planted fault, and its rows gave these figures on the merged extraction.

@@ -23,7 +23,7 @@ elltapfir is a hard-macro audio output DAC for the headset path of an SoC on SKY
 - 800 mV differential full scale from 200 uA of tail current into two 1.97 kOhm res_high_po loads
 - 7-bit binary trim of the reference mirror over about ±20% in steps under 0.4%, set in production to within ±0.5% (trim rows in the table below)
 - Every mirror device is one identical long-channel unit (three 0.5/20 um fingers in series), so the mirror ratio and the trim law hold at every corner
-- Single supply of 1.62 V to 1.98 V, 0 C to 85 C, about 0.25 mA (supply current row in the table below)
+- Single supply of 1.62 V to 1.98 V, 0 C to 85 C, about 0.25 mA at trim code 64 (supply current rows in the table below)
 - A hard macro of 409.9 um by 718.2 um (0.2944 mm2) with every pin on one edge and a LEF abstract view, drawn and assembled by `make layout`, DRC- and LVS-clean as a whole in the same CI run as the table below
 - Mute input that holds the line in a static state of zero output, so the clock and the reference may stop (mute rows in the table below)
 - Real-number SystemVerilog model with per-tap currents, the measured trim law and the mute input
@@ -90,7 +90,7 @@ Figures from the clean-clone CI run of 3d1f0ac (signoff run of signoff/firdac.to
 | Idle-channel SNR, 20 Hz to 20 kHz, unweighted, static mid-scale pattern (taps 1 to 10 high), from .noise, not the specification's all-ones dynamic range | 102.7 | 103.3 | 103.7 | dB | at least 90 | extracted blocks |
 | Step from the settled 4/8 level to the muted output | 0.045 | 0.2041 | 0.2041 | mV | at least -1, at most 1 | extracted blocks |
 | In-band peak of the output after mute is released into 50% frames, 20 kHz second-order low-pass | 0.0472 | 0.2131 | 0.2131 | mV | at most 1 | extracted blocks |
-| Supply current of the muted macro with the clock stopped low, vdd pin plus reference | 227.3 | 227.5 | 231.9 | uA | at most 235 | extracted blocks |
+| Supply current of the muted macro with the clock stopped low, vdd pin plus reference, code 64 | 227.3 | 227.5 | 231.9 | uA | at most 235 | extracted blocks |
 | Supply current of the muted macro with the clock and the reference stopped | 0.0062 | 0.025 | 4.249 | uA | at most 10 | extracted blocks |
 | Conduction gap between the ph1 and ph2 transmission gates into the drawn delay line, both polarities, each clock edge | 0.7959 | 1.235 | 2.097 | ns | at least 0.5, at most 3 | extracted blocks |
 | Conduction gap between the phases while mute is taken and released at every offset from the clock edges | 0.7838 |  | 0.8354 | ns | at least 0.5, at most 3 | extracted blocks |
@@ -98,6 +98,8 @@ Figures from the clean-clone CI run of 3d1f0ac (signoff run of signoff/firdac.to
 | Step response of the whole drawn macro, largest error against the running sum of the coefficients | 0.0008 | 0.001 | 0.0019 | %FS | at most 0.5 | whole extracted macro |
 
 <!-- end of electrical characteristics -->
+
+The supply currents in the table are at code 64. The tail current is 25 uA x 2550/(251 + c) for trim code c, so a part trimmed to a lower code draws more tail current, 315/251 times that of code 64 at code 0.
 
 The dynamic-range row is the specification's, at the static all-ones code, where the reference's noise reaches one output only. The idle-channel row is the design's own and gives the noise that a listener hears in silence. At the static mid-scale pattern (taps 1 to 10 high, half the tail current each way) the reference's noise reaches both outputs alike and cancels, and the loads give 1.14 to 1.17 uV of what is left. The same CI run gave these figures on the extracted core and loads, against a 400 mV peak sine.
 
